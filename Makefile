@@ -1,0 +1,28 @@
+# oursplitloopadc build and checks
+
+SHELL := bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_SIM := signoff sim signoff/adc.toml
+
+-include rtl/logic.mk
+
+.PHONY: all test modulator signoff recovery noise clean
+
+# main job: the modulator at the typical corner, +0.25 FS
+all: modulator
+
+modulator: logic-so
+	$(SIGNOFF_SIM) modulator_dc --corner tt --at dc_fs=0.25
+	@grep -h "^codes" build/signoff/adc.sim.modulator_dc/spec/modulator_dc/*/run.log | head -n 4
+
+test: logic-so signoff
+
+signoff: logic-so
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	    echo "== pending items"; cat signoff/pending; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+modulator_dc: whole modulator on transistors, mean of 128 codes at a DC input
+.include "$ROOT/benches/modulator_fixture.spice"
+
+* start near steady operation: integrators at the common mode
+.ic v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
+.ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.vg2p)=0.6 v(xdut.vg2n)=0.6
+
+.control
+set num_threads=1
+save v(code4) v(code3) v(code2) v(code1) v(code0) v(dvdd) v(fs) i(vsup) i(vdsup)
+* KLU and the default truncation tolerance for the bridges keep the run near 5 minutes;
+* XSPICE would otherwise cut trtol to 1 and double the time points
+option klu
+option xtrtol=7
+tran 10n 58.2u 0 40n
+
+* codes change 50 ns after each falling edge; average 128 whole periods from edge 20
+let ts = 390.625e-9
+let t1 = 20.5 * ts + 100e-9
+let t2 = t1 + 128 * ts
+let codeval = (16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / v(dvdd)
+meas tran mean_code avg codeval from=$&t1 to=$&t2
+meas tran ivdd avg i(vsup) from=$&t1 to=$&t2
+meas tran idvdd avg i(vdsup) from=$&t1 to=$&t2
+meas tran dc_fs_applied find v(fs) at=$&t1
+
+* checks the figures rest on
+if mean_code < 0
+  echo "modulator_dc: mean code not measured"
+  quit 1
+end
+
+let ideal = 14 + 28 * dc_fs_applied
+let error_pct = 100 * abs(mean_code - ideal) / 28
+let supply = -1e3 * (ivdd + idvdd)
+echo "mean_code = $&mean_code"
+echo "ideal_code = $&ideal"
+echo "mean_error_pct = $&error_pct"
+echo "supply_ma = $&supply"
+
+* the codes themselves, one per period, for the log
+let k = 0
+set line = "codes:"
+while k < 128
+  let tk = t1 + (k + 0.5) * ts
+  meas tran ck find codeval at=$&tk
+  let ckr = floor(ck + 0.5)
+  set line = "$line $&ckr"
+  let k = k + 1
+end
+echo "$line"
+.endc
+.end

@@ -1,0 +1,38 @@
+* modulator bench fixture: supplies, references, input, clock and the modulator
+.include "$ROOT/circuits/integrators.spice"
+.include "$ROOT/circuits/summer.spice"
+.include "$ROOT/circuits/quantizer.spice"
+.include "$ROOT/circuits/modulator.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+.param ts=390.625n
+.param vin_diff={dc_fs*1.2}
+
+* supplies
+vsup vdd 0 {vdd}
+vdsup dvdd 0 {dvdd}
+
+* references and input, each through its driver's impedance
+vcm_src vcm_s 0 0.6
+rcm vcm_s vcm 100
+vrp_src vrp_s 0 0.675
+rrp vrp_s vrefp 100
+vrn_src vrn_s 0 0.525
+rrn vrn_s vrefn 100
+vinp_src inp_s 0 {0.6 + vin_diff/2}
+rinp inp_s inp 100
+vinn_src inn_s 0 {0.6 - vin_diff/2}
+rinn inn_s inn 100
+
+* clock, rising at k Ts; reset held for the first clock
+vclk_src clk_s 0 pulse(0 {dvdd} 0 1n 1n {ts/2-1n} {ts})
+rclk clk_s clk 50
+vrst_src rst_s 0 pwl(0 0 {1.2*ts} 0 {1.2*ts+1n} {dvdd})
+rrst rst_s rst_n 50
+
+* the requested input as a node, for the measurement
+vfs_src fs 0 {dc_fs}
+rfs fs 0 1meg
+
+xdut inp inn vcm vrefp vrefn clk rst_n code4 code3 code2 code1 code0 vdd dvdd 0 modulator
+

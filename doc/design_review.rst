@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who had only the
+specification and the plan. A second reading of the plan added two cases
+(R1 and R2). Each row gives the failing case, its severity, what was done and
+the run that covers it. A finding whose part is not built yet says so, and its
+part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Fixed thermometer assignment of the 28 main DAC units at 0.2 % unit
+       sigma leaves a quarter of mismatch draws below 68 dB SNDR.
+     - serious
+     - Data-weighted averaging in ``rtl/adc_logic.sv``: a pointer that moves
+       on by the code, modulo 28, after the FIR.
+     - ``logic`` bench (RTL against an independent reference model of the
+       pointer and selection, random cycles). The SNDR effect needs the model
+       (not built yet).
+   * - 2
+     - A standard PMOS needs about 1.1 V of gate drive at ss_cold and cannot
+       bias at the 0.6 V common mode on 1.62 V.
+     - serious
+     - Every PMOS at the common mode is ``pfet_01v8_lvt``. The main DAC
+       sources and cascodes are low-Vt as well, because a standard source
+       at 0.43 uA left its bias pin at 0.12 V at ss_cold (see
+       ``doc/design_notes.rst``).
+     - ``ota1_loop``, ``ota2_loop`` and ``modulator_dc`` at ss_cold and
+       ss_hot.
+   * - 3
+     - The noise budget left out the DAC sources and the sinks' flicker.
+     - serious
+     - Rin = 50 kOhm, res_high_po sinks of 100 kOhm, DAC sources in the
+       budget.
+     - ``int1_noise``: ``.noise`` of the first integrator with its DAC,
+       sinks and bias, input-referred over 20 Hz to 20 kHz, every corner.
+   * - 4
+     - Sixteen whole-modulator runs at 15 minutes each use the whole CI aim.
+     - serious
+     - Runs start near steady operation, settle 16 clocks, save five code
+       nodes and two supply currents, and use KLU with the bridges'
+       truncation tolerance restored.
+     - CI time table in the README.
+   * - 5
+     - Comparator input capacitance with 40 kOhm at the summing node gives a
+       32 ns pole.
+     - serious
+     - Summing network at 30 kOhm. The comparator puts its input pairs in a
+       static preamplifier, so the summing node sees small static gates.
+     - ``comparator`` bench (offset in each mismatch sample, kickback,
+       decision time) and ``quantizer`` bench (``summing_pole_ns``).
+   * - 6
+     - The first coefficients locked into a railed oscillation at the low-RC
+       corner and never recovered.
+     - serious
+     - Coefficients with a largest noise transfer gain below 3
+       (c1 = 0.6, c2 = 0.7, k0 = 0.6, kf2 = 2.0), built into the summing and
+       fast DAC currents.
+     - ``make recovery``: the modulator on transistors at ff_cold from railed
+       integrators with zero input. See R1 for every corner.
+   * - 7
+     - The supply figure mixed the flow's power report with the DC bench.
+     - moderate
+     - ``modulator_dc`` prints the VDD and DVDD current of everything on
+       transistors. The logic inside d_cosim draws none.
+     - ``supply_current`` row.
+   * - 8
+     - The DAC unit sigma was designed at the limit, so 40 % of seed sets
+       would fail.
+     - serious
+     - Units designed for about 0.1 %: eight stacked low-Vt devices of
+       8/19 um each (1216 um2).
+     - ``dac_unit_sigma`` row (ten mismatch samples, schematic until the array
+       is drawn).
+   * - S1
+     - RC product reaches 1.31 at ss_hot.
+     - minor
+     - Coefficients checked at 1.31 in the behavioural study.
+     - Model rows at ss_hot (model not built yet).
+   * - S2
+     - pfet models stop at L = 20 um.
+     - minor
+     - DAC units are series stacks of separate instances.
+     - ``dac_mismatch`` bench.
+   * - S3
+     - Fast DAC matching of 3 % costs 8 dB.
+     - minor
+     - Fast DAC units of 76 um2 (integrator branch), about 0.4 %.
+     - Model (not built yet).
+   * - R1
+     - No run shows that the real loop recovers from railed integrators at
+       every corner.
+     - serious
+     - A transistor run from railed integrators, both signs, must reach the
+       correct mean code.
+     - ``modulator_railed`` bench (see its row in ``signoff/adc.toml``).
+   * - R2
+     - The 2 ns jitter is not defined. White period jitter of 2 ns
+       accumulates and gives -67 dBc near a 1 kHz tone at 100 Hz offset.
+     - serious
+     - The 2 ns is defined as the rms deviation of each clock edge from an
+       ideal clock, independent from edge to edge (README, Ports). The
+       clock source must keep its accumulated jitter within that figure over
+       the band's longest period.
+     - Model's jitter input (not built yet).
