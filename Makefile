@@ -24,5 +24,14 @@ signoff: logic-so
 	    echo "== pending items"; cat signoff/pending; \
 	done; exit $$status
 
+# railed integrators at the low-RC corner, both signs, zero input
+recovery: logic-so
+	$(SIGNOFF_SIM) modulator_railed --corner ff_cold --at dc_fs=0 --at rail=1,-1
+	@grep -h "^codes" build/signoff/adc.sim.modulator_railed/spec/modulator_railed/*/run.log
+
+# first integrator noise with its DAC, sinks and bias, every corner
+noise:
+	$(SIGNOFF_SIM) int1_noise --corner tt,ss_cold,ss_hot,ff_cold
+
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ let iref = @r.xdut.xrref.x0.rbody[i]
 let n = length(iref)
 let ifinal = iref[n-1]
 let err = abs(iref - ifinal)/ifinal
-let tlast = 0
+let tlast = 1e-3
 meas tran tlast when err=0.01 cross=last
 let settle_us = (tlast - 10e-6)*1e6
 if settle_us < 0

@@ -4,32 +4,49 @@ comparator: offset, decision time, kickback and supply current
 .param tramp={16*tclk+tq}
 .param nramp=800
 .param vspan=40m
+.param vos=0
 
 * supply and clock
 vsup vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 1k
 
-* +-5 mV alternating for 16 cycles, then a 0.1 mV per cycle ramp
-vdp dps 0 pwl(0 0.6025
-+ {tq+1*tclk} 0.6025 {tq+1*tclk+1n} 0.5975 {tq+2*tclk} 0.5975 {tq+2*tclk+1n} 0.6025
-+ {tq+3*tclk} 0.6025 {tq+3*tclk+1n} 0.5975 {tq+4*tclk} 0.5975 {tq+4*tclk+1n} 0.6025
-+ {tq+5*tclk} 0.6025 {tq+5*tclk+1n} 0.5975 {tq+6*tclk} 0.5975 {tq+6*tclk+1n} 0.6025
-+ {tq+7*tclk} 0.6025 {tq+7*tclk+1n} 0.5975 {tq+8*tclk} 0.5975 {tq+8*tclk+1n} 0.6025
-+ {tq+9*tclk} 0.6025 {tq+9*tclk+1n} 0.5975 {tq+10*tclk} 0.5975 {tq+10*tclk+1n} 0.6025
-+ {tq+11*tclk} 0.6025 {tq+11*tclk+1n} 0.5975 {tq+12*tclk} 0.5975 {tq+12*tclk+1n} 0.6025
-+ {tq+13*tclk} 0.6025 {tq+13*tclk+1n} 0.5975 {tq+14*tclk} 0.5975 {tq+14*tclk+1n} 0.6025
-+ {tq+15*tclk} 0.6025 {tq+15*tclk+1n} 0.5975 {tramp} 0.5975
+* +-5 mV about vos, alternating for 16 cycles, then a 0.1 mV per cycle ramp about 0
+vdp dps 0 pwl(0 {0.6+vos/2+2.5m}
++ {tq+1*tclk} {0.6+vos/2+2.5m} {tq+1*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+2*tclk} {0.6+vos/2-2.5m} {tq+2*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+3*tclk} {0.6+vos/2+2.5m} {tq+3*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+4*tclk} {0.6+vos/2-2.5m} {tq+4*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+5*tclk} {0.6+vos/2+2.5m} {tq+5*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+6*tclk} {0.6+vos/2-2.5m} {tq+6*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+7*tclk} {0.6+vos/2+2.5m} {tq+7*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+8*tclk} {0.6+vos/2-2.5m} {tq+8*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+9*tclk} {0.6+vos/2+2.5m} {tq+9*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+10*tclk} {0.6+vos/2-2.5m} {tq+10*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+11*tclk} {0.6+vos/2+2.5m} {tq+11*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+12*tclk} {0.6+vos/2-2.5m} {tq+12*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+13*tclk} {0.6+vos/2+2.5m} {tq+13*tclk+1n} {0.6+vos/2-2.5m}
++ {tq+14*tclk} {0.6+vos/2-2.5m} {tq+14*tclk+1n} {0.6+vos/2+2.5m}
++ {tq+15*tclk} {0.6+vos/2+2.5m} {tq+15*tclk+1n} {0.6+vos/2-2.5m}
++ {tramp} {0.6+vos/2-2.5m}
 + {tramp+1n} {0.6-vspan/2} {tramp+nramp*tclk} {0.6+vspan/2})
-vdn dns 0 pwl(0 0.5975
-+ {tq+1*tclk} 0.5975 {tq+1*tclk+1n} 0.6025 {tq+2*tclk} 0.6025 {tq+2*tclk+1n} 0.5975
-+ {tq+3*tclk} 0.5975 {tq+3*tclk+1n} 0.6025 {tq+4*tclk} 0.6025 {tq+4*tclk+1n} 0.5975
-+ {tq+5*tclk} 0.5975 {tq+5*tclk+1n} 0.6025 {tq+6*tclk} 0.6025 {tq+6*tclk+1n} 0.5975
-+ {tq+7*tclk} 0.5975 {tq+7*tclk+1n} 0.6025 {tq+8*tclk} 0.6025 {tq+8*tclk+1n} 0.5975
-+ {tq+9*tclk} 0.5975 {tq+9*tclk+1n} 0.6025 {tq+10*tclk} 0.6025 {tq+10*tclk+1n} 0.5975
-+ {tq+11*tclk} 0.5975 {tq+11*tclk+1n} 0.6025 {tq+12*tclk} 0.6025 {tq+12*tclk+1n} 0.5975
-+ {tq+13*tclk} 0.5975 {tq+13*tclk+1n} 0.6025 {tq+14*tclk} 0.6025 {tq+14*tclk+1n} 0.5975
-+ {tq+15*tclk} 0.5975 {tq+15*tclk+1n} 0.6025 {tramp} 0.6025
+vdn dns 0 pwl(0 {0.6-vos/2-2.5m}
++ {tq+1*tclk} {0.6-vos/2-2.5m} {tq+1*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+2*tclk} {0.6-vos/2+2.5m} {tq+2*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+3*tclk} {0.6-vos/2-2.5m} {tq+3*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+4*tclk} {0.6-vos/2+2.5m} {tq+4*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+5*tclk} {0.6-vos/2-2.5m} {tq+5*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+6*tclk} {0.6-vos/2+2.5m} {tq+6*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+7*tclk} {0.6-vos/2-2.5m} {tq+7*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+8*tclk} {0.6-vos/2+2.5m} {tq+8*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+9*tclk} {0.6-vos/2-2.5m} {tq+9*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+10*tclk} {0.6-vos/2+2.5m} {tq+10*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+11*tclk} {0.6-vos/2-2.5m} {tq+11*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+12*tclk} {0.6-vos/2+2.5m} {tq+12*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+13*tclk} {0.6-vos/2-2.5m} {tq+13*tclk+1n} {0.6-vos/2+2.5m}
++ {tq+14*tclk} {0.6-vos/2+2.5m} {tq+14*tclk+1n} {0.6-vos/2-2.5m}
++ {tq+15*tclk} {0.6-vos/2-2.5m} {tq+15*tclk+1n} {0.6-vos/2+2.5m}
++ {tramp} {0.6-vos/2+2.5m}
 + {tramp+1n} {0.6+vspan/2} {tramp+nramp*tclk} {0.6-vspan/2})
 vref refs 0 0.6
 
@@ -46,27 +63,53 @@ xdut inp inn refp refn clk outp outn vdd 0 comparator
 .control
 set num_threads=1
 option klu
-option method=gear reltol=1e-4
+option method=gear reltol=1e-5
+let fail = 0
+
+* offset from the first high decision on the ramp
 tran 0.2n 330u 0 0.5n
 let tclk = 390.625e-9
 let tramp = 16*tclk + tclk/4
 let hv = v(vdd)[0]/2
 let vd = v(inp) - v(inn)
-let fail = 0
+let tsw = 0
+let vsw = 1
+meas tran tsw when v(outp)=$&hv rise=1 from=$&tramp
+let kedge = floor((tsw - tclk/2)/tclk)
+let tedge = kedge*tclk + tclk/2 - 0.5e-9
+meas tran vsw find vd at=$&tedge
+let vos = vsw - 0.05e-3
+if tsw <= tramp
+  let vos = 0
+  let fail = 1
+end
+let offset_mv = vos*1e3
+if fail > 0
+  let offset_mv = 999
+end
+set offset = "$&offset_mv"
+set vosv = "$&vos"
+
+* the rest at +-5 mV about this sample's own offset
+alterparam vos = $vosv
+reset
+tran 0.2n 6.6u 0 0.5n
+let tclk = 390.625e-9
+let hv = v(vdd)[0]/2
 
 * decision time, cycles 8 (+5 mV) and 9 (-5 mV)
 let t8 = 8*tclk + tclk/2 - 2e-9
 let t9 = 9*tclk + tclk/2 - 2e-9
-let tdr = 1e9
-let tdf = 1e9
+let tdr = 1e-6
+let tdf = 1e-6
 meas tran tdr trig v(clk) val=$&hv rise=1 td=$&t8 targ v(outp) val=$&hv rise=1 td=$&t8
 meas tran tdf trig v(clk) val=$&hv rise=1 td=$&t9 targ v(outp) val=$&hv fall=1 td=$&t9
 let decision = tdr
 if tdf > tdr
   let decision = tdf
 end
-if decision > 1e-6
-  let fail = 1
+if decision > 100e-9
+  let decision = 1e-6
 end
 let decision_ns = decision*1e9
 
@@ -117,19 +160,7 @@ while k < 10
 end
 let kickback_mv = kick*1e3
 
-* offset from the first high decision on the ramp
-let tsw = 0
-let vsw = 1
-meas tran tsw when v(outp)=$&hv rise=1 from=$&tramp
-let kedge = floor((tsw - tclk/2)/tclk)
-let tedge = kedge*tclk + tclk/2 - 0.5e-9
-meas tran vsw find vd at=$&tedge
-let offset_mv = (vsw - 0.05e-3)*1e3
-if tsw <= tramp
-  let offset_mv = 999
-end
-
-echo "offset_mv = $&offset_mv"
+echo "offset_mv = $offset"
 echo "decision_ns = $&decision_ns"
 echo "kickback_mv = $&kickback_mv"
 echo "supply_ua = $&supply_ua"

@@ -4,11 +4,13 @@ int1_noise: first integrator with its DAC, sinks and bias, input-referred noise 
 
 vsup vdd 0 {vdd}
 
-* input driven differentially about the common mode through the driver's impedance
+* differential input about the common mode, referred to vdiff_src, through the driver's impedance
 vcm_src vcm_s 0 0.6
 rcm vcm_s vcm 100
-vinp_src inp_s vcm_s dc 0 ac 1
-einn_src inn_s vcm_s inp_s vcm_s -1
+vdiff_src diff 0 dc 0 ac 1
+rdiff diff 0 1meg
+einp_src inp_s vcm_s diff 0 0.5
+einn_src inn_s vcm_s diff 0 -0.5
 rinp inp_s inp 100
 rinn inn_s inn 100
 
@@ -63,8 +65,8 @@ rhold4 vg2n x2p 10g
 .control
 set num_threads=1
 op
-noise v(x1p, x1n) vinp_src dec 20 20 20k
-noise v(x1p, x1n) vinp_src lin 2 1k 10k
+noise v(x1p, x1n) vdiff_src dec 20 20 20k
+noise v(x1p, x1n) vdiff_src lin 2 1k 10k
 let vrms = noise2.inoise_total
 let nv1 = 1e9 * noise3.inoise_spectrum[0]
 let nv10 = 1e9 * noise3.inoise_spectrum[1]

@@ -1,22 +1,25 @@
 modulator_dc: whole modulator on transistors, mean of 128 codes at a DC input
 .include "$ROOT/benches/modulator_fixture.spice"
 
-* start near steady operation: integrators at the common mode
-.ic v(xdut.x1p)=0.6 v(xdut.x1n)=0.6 v(xdut.x2p)=0.6 v(xdut.x2n)=0.6
+* start near steady operation: the mean integrator states for a DC input u = 2 dc_fs are
+* x1 = kf2 u and x2 = (1 + k0 - c1 kf2) u / c2, at 0.3 V differential per unit
+.ic v(xdut.x1p)={0.6+0.6*dc_fs} v(xdut.x1n)={0.6-0.6*dc_fs} v(xdut.x2p)={0.6+0.171*dc_fs} v(xdut.x2n)={0.6-0.171*dc_fs}
 .ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.vg2p)=0.6 v(xdut.vg2n)=0.6
 
 .control
 set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(dvdd) v(fs) i(vsup) i(vdsup)
-* KLU and the default truncation tolerance for the bridges keep the run near 5 minutes;
+* KLU and the default truncation tolerance for the bridges keep the run under 7 minutes;
 * XSPICE would otherwise cut trtol to 1 and double the time points
 option klu
+option reltol=2e-3 abstol=1e-11 vntol=1e-5
 option xtrtol=7
-tran 10n 58.2u 0 40n
+tran 10n 57.2u 0 40n
 
-* codes change 50 ns after each falling edge; average 128 whole periods from edge 20
+* codes change about 50 ns after each falling edge; settle 15 clocks after the
+* first new code at 3 Ts, then average 128 whole periods
 let ts = 390.625e-9
-let t1 = 20.5 * ts + 100e-9
+let t1 = 18 * ts + 100e-9
 let t2 = t1 + 128 * ts
 let codeval = (16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / v(dvdd)
 meas tran mean_code avg codeval from=$&t1 to=$&t2

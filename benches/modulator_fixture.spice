@@ -24,10 +24,14 @@ rinp inp_s inp 100
 vinn_src inn_s 0 {0.6 - vin_diff/2}
 rinn inn_s inn 100
 
-* clock, rising at k Ts; reset held for the first clock
-vclk_src clk_s 0 pulse(0 {dvdd} 0 1n 1n {ts/2-1n} {ts})
+* clock, falling at 2 ns + k Ts and rising half a period later. Verilator starts every
+* flop at zero and sees no reset edge at time zero, so the first falling edge comes at 2 ns
+* and loads the reset values before the zero state can kick the DACs. The reset is released
+* before the second falling edge, and the synchronizer lets the first new code out at
+* the fourth (3 Ts + 2 ns).
+vclk_src clk_s 0 pulse({dvdd} 0 2n 1n 1n {ts/2-1n} {ts})
 rclk clk_s clk 50
-vrst_src rst_s 0 pwl(0 0 {1.2*ts} 0 {1.2*ts+1n} {dvdd})
+vrst_src rst_s 0 pwl(0 0 {0.2*ts} 0 {0.2*ts+1n} {dvdd})
 rrst rst_s rst_n 50
 
 * the requested input as a node, for the measurement

@@ -2,12 +2,12 @@ quantizer with summing network: thresholds and summing-node pole
 .include "$ROOT/circuits/summer.spice"
 .include "$ROOT/circuits/quantizer.spice"
 .param tclk=390.625n
-.param vstep=26.4m
-.param vspan=475m
-.param nramp=720
+.param g=0.7577
+.param vstep={20m/g}
 .param tstep1={4*tclk+tclk/4}
 .param tstep2={8*tclk+3*tclk/4}
-.param tramp={12*tclk+tclk/4}
+.param t0={12*tclk+tclk/4}
+.param tw={34*tclk}
 
 * supplies, references and clock
 vsup vdd 0 {vdd}
@@ -20,18 +20,37 @@ rrn vrns vrefn 50
 vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 200
 
-* OTA outputs, same differential on x1 and x2: y = 0.758 of it
-* a +-20 mV step in reset, one back in evaluation, then a ramp over +-180 mV
-vxp xps 0 pwl(0 {0.6-vstep/2} {tstep1} {0.6-vstep/2} {tstep1+1n} {0.6+vstep/2}
-+ {tstep2} {0.6+vstep/2} {tstep2+1n} {0.6-vstep/2}
-+ {tramp} {0.6-vstep/2} {tramp+1n} {0.6-vspan/2} {tramp+nramp*tclk} {0.6+vspan/2})
-vxn xns 0 pwl(0 {0.6+vstep/2} {tstep1} {0.6+vstep/2} {tstep1+1n} {0.6-vstep/2}
-+ {tstep2} {0.6-vstep/2} {tstep2+1n} {0.6+vstep/2}
-+ {tramp} {0.6+vstep/2} {tramp+1n} {0.6+vspan/2} {tramp+nramp*tclk} {0.6-vspan/2})
-rx1p xps x1p 200
-rx1n xns x1n 200
-rx2p xps x2p 200
-rx2n xns x2n 200
+* OTA outputs, the same differential v on x1 and x2, so y = g v
+* a 40 mV step in y during reset and one back during evaluation, then for each
+* threshold a hold of 2 cycles and a ramp over +-8 mV at 0.5 mV a cycle
+vxp xpd 0 pwl(0 {0.6+(-vstep)/2} {tstep1} {0.6+(-vstep)/2} {tstep1+1n} {0.6+(vstep)/2}
++ {tstep2} {0.6+(vstep)/2} {tstep2+1n} {0.6+(-vstep)/2} {t0} {0.6+(-vstep)/2}
++ {t0+1n} {0.6+((-150m-8m)/g)/2} {t0+2*tclk} {0.6+((-150m-8m)/g)/2} {t0+tw} {0.6+((-150m+8m)/g)/2}
++ {t0+tw+1n} {0.6+((-100m-8m)/g)/2} {t0+tw+2*tclk} {0.6+((-100m-8m)/g)/2}
++ {t0+2*tw} {0.6+((-100m+8m)/g)/2} {t0+2*tw+1n} {0.6+((-50m-8m)/g)/2}
++ {t0+2*tw+2*tclk} {0.6+((-50m-8m)/g)/2} {t0+3*tw} {0.6+((-50m+8m)/g)/2}
++ {t0+3*tw+1n} {0.6+((-8m)/g)/2} {t0+3*tw+2*tclk} {0.6+((-8m)/g)/2} {t0+4*tw} {0.6+((8m)/g)/2}
++ {t0+4*tw+1n} {0.6+((50m-8m)/g)/2} {t0+4*tw+2*tclk} {0.6+((50m-8m)/g)/2}
++ {t0+5*tw} {0.6+((50m+8m)/g)/2} {t0+5*tw+1n} {0.6+((100m-8m)/g)/2}
++ {t0+5*tw+2*tclk} {0.6+((100m-8m)/g)/2} {t0+6*tw} {0.6+((100m+8m)/g)/2}
++ {t0+6*tw+1n} {0.6+((150m-8m)/g)/2} {t0+6*tw+2*tclk} {0.6+((150m-8m)/g)/2}
++ {t0+7*tw} {0.6+((150m+8m)/g)/2})
+vxn xnd 0 pwl(0 {0.6-(-vstep)/2} {tstep1} {0.6-(-vstep)/2} {tstep1+1n} {0.6-(vstep)/2}
++ {tstep2} {0.6-(vstep)/2} {tstep2+1n} {0.6-(-vstep)/2} {t0} {0.6-(-vstep)/2}
++ {t0+1n} {0.6-((-150m-8m)/g)/2} {t0+2*tclk} {0.6-((-150m-8m)/g)/2} {t0+tw} {0.6-((-150m+8m)/g)/2}
++ {t0+tw+1n} {0.6-((-100m-8m)/g)/2} {t0+tw+2*tclk} {0.6-((-100m-8m)/g)/2}
++ {t0+2*tw} {0.6-((-100m+8m)/g)/2} {t0+2*tw+1n} {0.6-((-50m-8m)/g)/2}
++ {t0+2*tw+2*tclk} {0.6-((-50m-8m)/g)/2} {t0+3*tw} {0.6-((-50m+8m)/g)/2}
++ {t0+3*tw+1n} {0.6-((-8m)/g)/2} {t0+3*tw+2*tclk} {0.6-((-8m)/g)/2} {t0+4*tw} {0.6-((8m)/g)/2}
++ {t0+4*tw+1n} {0.6-((50m-8m)/g)/2} {t0+4*tw+2*tclk} {0.6-((50m-8m)/g)/2}
++ {t0+5*tw} {0.6-((50m+8m)/g)/2} {t0+5*tw+1n} {0.6-((100m-8m)/g)/2}
++ {t0+5*tw+2*tclk} {0.6-((100m-8m)/g)/2} {t0+6*tw} {0.6-((100m+8m)/g)/2}
++ {t0+6*tw+1n} {0.6-((150m-8m)/g)/2} {t0+6*tw+2*tclk} {0.6-((150m-8m)/g)/2}
++ {t0+7*tw} {0.6-((150m+8m)/g)/2})
+rx1p xpd x1p 200
+rx1n xnd x1n 200
+rx2p xpd x2p 200
+rx2n xnd x2n 200
 
 * fast DAC common-mode current, 1.75 uA a side
 ifp 0 fp 1.75u
@@ -42,22 +61,23 @@ rfn fn sn 10k
 xsum x1p x1n x2p x2n sp sn vcm 0 summer
 xq sp sn vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
 
-.save v(vdd) v(clk) v(sp) v(sn) v(vrefp) v(vrefn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.save v(vdd) v(sp) v(sn) v(vrefp) v(vrefn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 
 .control
 set num_threads=1
 option klu
 option method=gear reltol=1e-4
-tran 0.2n 297u 0 0.5n
+tran 0.2n 98u 0 1n
 let tclk = 390.625e-9
 let tstep1 = 4*tclk + tclk/4
 let tstep2 = 8*tclk + 3*tclk/4
-let tramp = 12*tclk + tclk/4
+let t0 = 12*tclk + tclk/4
+let tw = 34*tclk
 let hv = v(vdd)[0]/2
 let vy = v(sp) - v(sn)
-let span = 1
 let vr = v(vrefp) - v(vrefn)
-meas tran span find vr at=$&tramp
+let span = 1
+meas tran span find vr at=$&t0
 
 * summing-node time constant, comparators in reset, then evaluating
 let tau = 0
@@ -88,22 +108,27 @@ while ts < tstep2 + 1e-9
 end
 let summing_pole_ns = tau*1e9
 
-* thresholds from the first high decision of each comparator on the ramp
+* each threshold from the first high decision in its window
 let worst = 0
 let k = 0
 while k < 7
+  let tws = t0 + k*tw
+  let twr = tws + 2*tclk
+  let twe = tws + tw
   let tq = 0
   let yq = 1e9
-  meas tran tq when v(q$&k)=$&hv rise=1 from=$&tramp
+  meas tran tq when v(q$&k)=$&hv rise=1 from=$&tws to=$&twe
   let kedge = floor((tq - tclk/2)/tclk)
   let tedge = kedge*tclk + tclk/2
   meas tran yq find vy at=$&tedge
-  let step = 0.758*475e-3/720
-  let err = yq - step/2 - (k - 3)*span/3
-  if tq <= tramp
+  let err = yq - 0.25e-3 - (k - 3)*span/3
+  if tedge < twr + tclk
     let err = 1
   end
-  echo "threshold $&k: $&yq V, error $&err V"
+  if tq <= tws
+    let err = 1
+  end
+  echo "threshold $&k at $&yq V, error $&err V"
   if abs(err) > worst
     let worst = abs(err)
   end

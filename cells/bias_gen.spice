@@ -3,13 +3,13 @@
 .subckt bias_gen vcm ib_ota1 ib_ota2 ib_dac ib_fast vdd vss
 
 * vcm across the reference resistor
-xrref x vss vss sky130_fd_pr__res_high_po_0p69 l=105  $ 50k, same as Rin
+xrref x vss vss sky130_fd_pr__res_high_po_1p41 l=215.89  $ 50k, same width and length as Rin
 xpr1 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units of 6 uA
 xpr2 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplifier, biased from the loop current
 xat ts pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA
-xain a1 vcm ts vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ offset 0.5% of Iref
+xain a1 vcm ts vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 18 um2, offset 0.6% of Iref
 xaip ng x ts vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xald a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xalm ng a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

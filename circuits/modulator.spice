@@ -58,41 +58,41 @@ abridge_code [d_c4 d_c3 d_c2 d_c1 d_c0] [code4 code3 code2 code1 code0] logic_ou
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n)
 
 * DAC select buffers, kit standard cells on the logic supply
-xbm0 bm0 vss vss dvdd dvdd msel0 sky130_fd_sc_hd__buf_2
-xbm1 bm1 vss vss dvdd dvdd msel1 sky130_fd_sc_hd__buf_2
-xbm2 bm2 vss vss dvdd dvdd msel2 sky130_fd_sc_hd__buf_2
-xbm3 bm3 vss vss dvdd dvdd msel3 sky130_fd_sc_hd__buf_2
-xbm4 bm4 vss vss dvdd dvdd msel4 sky130_fd_sc_hd__buf_2
-xbm5 bm5 vss vss dvdd dvdd msel5 sky130_fd_sc_hd__buf_2
-xbm6 bm6 vss vss dvdd dvdd msel6 sky130_fd_sc_hd__buf_2
-xbm7 bm7 vss vss dvdd dvdd msel7 sky130_fd_sc_hd__buf_2
-xbm8 bm8 vss vss dvdd dvdd msel8 sky130_fd_sc_hd__buf_2
-xbm9 bm9 vss vss dvdd dvdd msel9 sky130_fd_sc_hd__buf_2
-xbm10 bm10 vss vss dvdd dvdd msel10 sky130_fd_sc_hd__buf_2
-xbm11 bm11 vss vss dvdd dvdd msel11 sky130_fd_sc_hd__buf_2
-xbm12 bm12 vss vss dvdd dvdd msel12 sky130_fd_sc_hd__buf_2
-xbm13 bm13 vss vss dvdd dvdd msel13 sky130_fd_sc_hd__buf_2
-xbm14 bm14 vss vss dvdd dvdd msel14 sky130_fd_sc_hd__buf_2
-xbm15 bm15 vss vss dvdd dvdd msel15 sky130_fd_sc_hd__buf_2
-xbm16 bm16 vss vss dvdd dvdd msel16 sky130_fd_sc_hd__buf_2
-xbm17 bm17 vss vss dvdd dvdd msel17 sky130_fd_sc_hd__buf_2
-xbm18 bm18 vss vss dvdd dvdd msel18 sky130_fd_sc_hd__buf_2
-xbm19 bm19 vss vss dvdd dvdd msel19 sky130_fd_sc_hd__buf_2
-xbm20 bm20 vss vss dvdd dvdd msel20 sky130_fd_sc_hd__buf_2
-xbm21 bm21 vss vss dvdd dvdd msel21 sky130_fd_sc_hd__buf_2
-xbm22 bm22 vss vss dvdd dvdd msel22 sky130_fd_sc_hd__buf_2
-xbm23 bm23 vss vss dvdd dvdd msel23 sky130_fd_sc_hd__buf_2
-xbm24 bm24 vss vss dvdd dvdd msel24 sky130_fd_sc_hd__buf_2
-xbm25 bm25 vss vss dvdd dvdd msel25 sky130_fd_sc_hd__buf_2
-xbm26 bm26 vss vss dvdd dvdd msel26 sky130_fd_sc_hd__buf_2
-xbm27 bm27 vss vss dvdd dvdd msel27 sky130_fd_sc_hd__buf_2
-xbf0 bf0 vss vss dvdd dvdd fsel0 sky130_fd_sc_hd__buf_2
-xbf1 bf1 vss vss dvdd dvdd fsel1 sky130_fd_sc_hd__buf_2
-xbf2 bf2 vss vss dvdd dvdd fsel2 sky130_fd_sc_hd__buf_2
-xbf3 bf3 vss vss dvdd dvdd fsel3 sky130_fd_sc_hd__buf_2
-xbf4 bf4 vss vss dvdd dvdd fsel4 sky130_fd_sc_hd__buf_2
-xbf5 bf5 vss vss dvdd dvdd fsel5 sky130_fd_sc_hd__buf_2
-xbf6 bf6 vss vss dvdd dvdd fsel6 sky130_fd_sc_hd__buf_2
+xbm0 bm0 vss vss dvdd dvdd msel0 sky130_fd_sc_hd__buf_1
+xbm1 bm1 vss vss dvdd dvdd msel1 sky130_fd_sc_hd__buf_1
+xbm2 bm2 vss vss dvdd dvdd msel2 sky130_fd_sc_hd__buf_1
+xbm3 bm3 vss vss dvdd dvdd msel3 sky130_fd_sc_hd__buf_1
+xbm4 bm4 vss vss dvdd dvdd msel4 sky130_fd_sc_hd__buf_1
+xbm5 bm5 vss vss dvdd dvdd msel5 sky130_fd_sc_hd__buf_1
+xbm6 bm6 vss vss dvdd dvdd msel6 sky130_fd_sc_hd__buf_1
+xbm7 bm7 vss vss dvdd dvdd msel7 sky130_fd_sc_hd__buf_1
+xbm8 bm8 vss vss dvdd dvdd msel8 sky130_fd_sc_hd__buf_1
+xbm9 bm9 vss vss dvdd dvdd msel9 sky130_fd_sc_hd__buf_1
+xbm10 bm10 vss vss dvdd dvdd msel10 sky130_fd_sc_hd__buf_1
+xbm11 bm11 vss vss dvdd dvdd msel11 sky130_fd_sc_hd__buf_1
+xbm12 bm12 vss vss dvdd dvdd msel12 sky130_fd_sc_hd__buf_1
+xbm13 bm13 vss vss dvdd dvdd msel13 sky130_fd_sc_hd__buf_1
+xbm14 bm14 vss vss dvdd dvdd msel14 sky130_fd_sc_hd__buf_1
+xbm15 bm15 vss vss dvdd dvdd msel15 sky130_fd_sc_hd__buf_1
+xbm16 bm16 vss vss dvdd dvdd msel16 sky130_fd_sc_hd__buf_1
+xbm17 bm17 vss vss dvdd dvdd msel17 sky130_fd_sc_hd__buf_1
+xbm18 bm18 vss vss dvdd dvdd msel18 sky130_fd_sc_hd__buf_1
+xbm19 bm19 vss vss dvdd dvdd msel19 sky130_fd_sc_hd__buf_1
+xbm20 bm20 vss vss dvdd dvdd msel20 sky130_fd_sc_hd__buf_1
+xbm21 bm21 vss vss dvdd dvdd msel21 sky130_fd_sc_hd__buf_1
+xbm22 bm22 vss vss dvdd dvdd msel22 sky130_fd_sc_hd__buf_1
+xbm23 bm23 vss vss dvdd dvdd msel23 sky130_fd_sc_hd__buf_1
+xbm24 bm24 vss vss dvdd dvdd msel24 sky130_fd_sc_hd__buf_1
+xbm25 bm25 vss vss dvdd dvdd msel25 sky130_fd_sc_hd__buf_1
+xbm26 bm26 vss vss dvdd dvdd msel26 sky130_fd_sc_hd__buf_1
+xbm27 bm27 vss vss dvdd dvdd msel27 sky130_fd_sc_hd__buf_1
+xbf0 bf0 vss vss dvdd dvdd fsel0 sky130_fd_sc_hd__buf_1
+xbf1 bf1 vss vss dvdd dvdd fsel1 sky130_fd_sc_hd__buf_1
+xbf2 bf2 vss vss dvdd dvdd fsel2 sky130_fd_sc_hd__buf_1
+xbf3 bf3 vss vss dvdd dvdd fsel3 sky130_fd_sc_hd__buf_1
+xbf4 bf4 vss vss dvdd dvdd fsel4 sky130_fd_sc_hd__buf_1
+xbf5 bf5 vss vss dvdd dvdd fsel5 sky130_fd_sc_hd__buf_1
+xbf6 bf6 vss vss dvdd dvdd fsel6 sky130_fd_sc_hd__buf_1
 
 * wire estimates, DAC select and code routing from the logic
 cwm0 msel0 vss 20f

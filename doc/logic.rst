@@ -74,7 +74,7 @@ The first node of each d_cosim list is the most significant bit. ``make logic-so
 ``(1 << i)``, which wraps above bit 31 and returns ``main_sel[7:0]`` in place of ``out[39:32]``.
 The target therefore builds with a copy of the shim that shifts a 64-bit one, placed first on
 ngspice's ``sourcepath``. The d_cosim and bridge lines of ``tests/cases/cosim_smoke.sp`` can be
-copied into the modulator decks as they are::
+copied into the modulator decks. In short, with the lists abridged::
 
     .model logic_in adc_bridge(in_low={0.4*dvdd} in_high={0.6*dvdd})
     .model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=1n t_fall=1n)
@@ -84,9 +84,13 @@ copied into the modulator decks as they are::
     + [d_code4 ... d_code0 d_fast6 ... d_fast0 d_main27 ... d_main0] adc_logic_model
     alogic_out [d_code4 ... d_main0] [code4 ... main0] logic_out
 
-The model inside d_cosim draws no supply current. The DVDD current of the logic comes from
-``tests/cases/logic_current.sp``, which runs the routed netlist of kit cells
-(``scripts/logic_netlist.py`` writes it from the flow's results) with random comparator levels.
+The model inside d_cosim draws no supply current. ``make logic-power`` estimates the DVDD
+current of the routed netlist instead: a gate-level Icarus run (kit cell models with a unit
+delay, so some glitches are counted) drives random comparator levels at 2.56 MHz for 2,000
+clocks, and OpenSTA reads the switching activity from its VCD together with the extracted
+parasitics. A transistor-level ngspice run of the same netlist was tried and set aside, because
+ngspice needs minutes to expand a few hundred kit cells and would take hours for the whole
+netlist.
 
 Verification
 ------------
@@ -102,6 +106,8 @@ Command                     What it runs                        Figures
                             d_cosim and bridges
 ``make flow``               the stock sky130hd flow at the      ``route_violations``, setup and
                             slow and fast library corners       hold slack at each corner
+``make logic-power``        gate-level activity and OpenSTA     ``logic_current_typical_ua``,
+                            power of the routed netlist         ``logic_current_fast_ua``
 =========================== =================================== ====================================
 
 The reference model (``tests/logic/adc_logic_ref.cpp``) is written from the equations above and

@@ -50,7 +50,7 @@ module adc_logic (
     // unit i is on when it lies fewer than code_next places past the pointer, around the ring
     always_comb begin
         for (int i = 0; i < Units; i++) begin
-            offset[i]    = 5'(i) >= pointer ? 5'(i) - pointer : 5'(i + Units) - pointer;
+            offset[i]    = 5'(i) - pointer + (5'(i) < pointer ? 5'(Units) : 5'd0);
             selection[i] = offset[i] < code_next;
         end
     end

@@ -6,7 +6,7 @@ LOGIC_BUILD   := build/logic
 LOGIC_SO      := $(LOGIC_BUILD)/adc_logic_cosim.so
 NGSPICE_SHIM  := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 
-.PHONY: logic-so logic-smoke logic-bench flow
+.PHONY: logic-so logic-smoke logic-bench flow logic-power
 
 logic-so: $(LOGIC_SO)
 
@@ -35,3 +35,6 @@ logic-bench:
 
 flow:
 	bash scripts/flow_bench.sh
+
+logic-power:
+	bash scripts/logic_power.sh

@@ -5,6 +5,7 @@ set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
+# LOGIC_RTL and LOGIC_OUT run the same checks on a copy of the RTL, such as a deliberately broken one.
 rtl=${LOGIC_RTL:-rtl/adc_logic.sv}
 out=${LOGIC_OUT:-build/logic}
 mkdir -p "$out"
