@@ -52,21 +52,31 @@ rx1n xnd x1n 200
 rx2p xpd x2p 200
 rx2n xnd x2n 200
 
-* fast DAC common-mode current, 1.75 uA a side
+* fast DAC common-mode current, 1.75 uA a side at tt
+* The real DAC current scales with the bias resistor, so the control section sets
+* it from a replica of Rs at 0.6 V, keeping sp and sn at vcm at every corner.
 ifp 0 fp 1.75u
 rfp fp sp 10k
 ifn 0 fn 1.75u
 rfn fn sn 10k
+vrep rep 0 0.6
+xrrep rep 0 0 sky130_fd_pr__res_high_po_0p69 l=727.2
 
 xsum x1p x1n x2p x2n sp sn vcm 0 summer
 xq sp sn vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
 
-.save v(vdd) v(sp) v(sn) v(vrefp) v(vrefn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.save i(vrep) v(vdd) v(sp) v(sn) v(vrefp) v(vrefn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 
 .control
 set num_threads=1
 option klu
 option method=gear reltol=1e-4
+op
+let icm = -i(vrep)
+set icms = "$&icm"
+alter ifp dc = $icms
+alter ifn dc = $icms
+echo "common-mode current $icms A a side"
 tran 0.2n 98u 0 1n
 let tclk = 390.625e-9
 let tstep1 = 4*tclk + tclk/4

@@ -33,9 +33,90 @@ before the logic has applied its reset, so every main DAC unit pointed at one si
 first integrator's inputs sat 0.3 V apart, charging C1 by that much. The first codes then
 overshot to 28. The DC bench now sets the virtual grounds to VCM with ``.ic`` as well.
 
+**Integrators lost their start values in 300 ns.** With the input at -0.25 FS the codes at
+ss_cold fell to 0 for seven clocks before the averaging window, although x1 and x2 started at
+their mean values. Verilator starts every flop at zero, so until the first falling clock edge
+all 28 main units and all fast units pointed at one side, a full-scale DAC step that moved
+x1 by a whole unit. The bench clock now falls at 2 ns, which loads the reset values at once,
+and the integrators start at the mean states of the DC input (x1 = kf2 u, x2 = 0.57 u).
+
 **Noise referred to half the input.** The first ``int1_noise`` drove INP from one source and
 INN from its negative, and referred the noise to the first source, which is half the
 differential input. It read 35 nV/rtHz, below the 41 nV/rtHz of Rin alone. The input is now
 one differential source split by two controlled sources of gain 0.5, and the bench reads
 69 nV/rtHz at 10 kHz, as the budget expects. The first version also took the square root of
 ngspice's integrated noise, which is already in V rms.
+
+Integrator amplifiers
+---------------------
+
+- **Standard PMOS bias diode.** A pfet_01v8 needs 1.17 V to 1.22 V of Vsg at 10 uA, well
+  beyond the 0.6 V to 0.9 V that bias_gen expects on ``ibias``. The diode and every mirror
+  became low-Vt devices.
+- **DC gain of 48 dB.** With 10 MOhm across C2, int2 had a DC gain of 50, so x2 drove the
+  summing node against x1 and Ra1 loaded ota1 heavily. Inductors across C2 then made int2 a
+  DC follower, and the solver found only the state with its outputs and inputs near VDD and
+  the input pair off, even with node sets (a transient from 0.6 V showed that the right state
+  is stable). Inductors from int2's virtual grounds to VCM avoid both. At 1 kH they
+  still left a few percent of x1 on vg2 at 1 Hz, which ota2 amplified. At 1 mH they keep x2
+  quiet below about 1 MHz, and the gain now reads 74 dB at tt.
+- **Low first-stage gain.** The pair sees only 0.28 V of Vds, where a 2 um channel gives a
+  gm/gds of 74. A 3 um channel raised it to about 100.
+- **Flicker of the loads.** NMOS flicker in this kit is several times that of low-Vt PMOS, and
+  three 10/20 devices gave about a third of the noise at 1 kHz. The loads became four 13/20
+  devices at gm/Id of about 8, which also let the pair shrink to 480 um2 and lighten C1's load.
+- **Poor gain margin.** Raising Rz to 9 kOhm bought phase margin, but the loop gain flattens at
+  about gm1 Rz above the output pole and the gain margin at ff_cold fell to 4 dB. We returned
+  to 3 kOhm and raised gm2 instead with a short 30/0.5 second-stage device (gm/Id 17).
+- **GBW below 10 MHz at ss_hot.** The bias falls by 10% to 14% at the high-resistance corners
+  and gm/Id falls with temperature. The ota1 tail went from 8 to 10 uA and Cc from 1.0 to 0.7 pF.
+- **Optimistic CM margin.** With a 20/2 sense pair whose body sat on its source, the two-run
+  estimate read the CM margin 6 deg high, because the reference reached the sense node through
+  the pair's gate capacitance. A 4/1 pair with its body on ``vdd`` brought the error under
+  1.2 deg.
+- **Mirror ratios off by width.** ota2's output common mode sat 106 mV high at ss_cold. Its
+  5 um load-bias device mirrored 12% more current than the 10 um diode, because the models
+  bin by width. Every PMOS current source now uses the same 8/2 unit, and the offset is under
+  20 mV at every corner.
+- **Positive DC path in the ota2 bench.** x2 reaches vg2 again through the summing node, x1
+  and R2. With int1 in the bench and a weak hold across C2, 1 pA of imbalance railed x2.
+  A strong hold instead coupled the output common mode into the input pair and left the open
+  CM loop with a right-half-plane pole (phase -180 deg at DC). We drive x1 from a stiff source
+  and keep 1 GOhm across C2.
+
+Logic
+-----
+
+**Outputs above bit 31 were wrong through d_cosim.** The first smoke run read ``code`` as 31
+and ``fast_sel[6:4]`` as ones during reset. The Verilator shim that ``vlnggen`` compiles tests
+each port bit with ``(1 << i)``, an ``int`` shift that wraps for ``i >= 32``, so ``out[39:32]``
+returned ``main_sel[7:0]``. ``make logic-so`` now builds with a copy of the shim in which every
+such shift is ``(1ULL << i)``, found first on ngspice's ``sourcepath`` through a ``.spiceinit``
+in ``build/logic``. The smoke test then passed on all 14 samples.
+
+**Reset from time zero does nothing under Verilator.** Verilator starts every register at zero,
+so a reset that is low from the start gives the synchronizer no falling edge and the outputs
+read zero until the first falling clock edge in reset. The C++ bench therefore starts with one
+clock edge in reset, and the decks must keep ``rst_n`` low for at least one clock. Icarus sees
+the edge from x to 0 at time zero, and its reset test checks the outputs with no clock at all.
+
+**The first deliberate bug was not a bug.** To show that the bench fails on wrong RTL we first
+changed the pointer wrap from ``>= 28`` to ``> 28`` in a copy. The bench reported no failure,
+and rightly so: a pointer of 28 selects the same units as 0 and returns to range on the next
+step. A copy with the FIR taps swapped (``q1 + 2 q2`` in place of ``2 q1 + q2``) gave 19,685
+failing cycles of 20,000 in the reference bench and 7 failing checks in the reset test
+(``failures = 19692``). A copy without the reset value of ``code`` gave ``failures = 319`` and
+``unknown_outputs = 30``.
+
+**The antenna report is empty when it is clean.** The flow's ``drt_antennas.log`` holds nothing
+when there are no violations, so the flow bench reads the router's DRC and antenna counts from
+``5_2_route.json`` instead.
+
+**A transistor-level run of the netlist is out of reach in ngspice.** An earlier routed netlist
+had 495 kit cells (553 now). ngspice took 13 s to expand 63 of them and 57 s for 126, and the
+whole netlist did not reach its first time step in 25 minutes with either the signoff models or
+the kit's binned library. The current estimate uses OpenSTA with simulated activity instead.
+
+**Set flops on the falling edge.** The library has no falling-edge flop with an asynchronous
+set, so synthesis used ``dfstp_1`` with a clock inverter for each of the 26 bits that reset to
+one. The tree has 32 clock nets and the flow is clean, so this was left as it is.

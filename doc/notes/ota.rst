@@ -79,43 +79,6 @@ across each C1. In the ota1 bench int2 has 1 mH from each virtual ground to VCM,
 quiet below about 1 MHz. ota2 gets 1 GOhm across each C2. Each bench checks the operating point
 and prints -999 for every figure when it is off, and -999 for any figure whose measure fails.
 
-Problems met on the way
------------------------
-
-- **Standard PMOS bias diode.** A pfet_01v8 needs 1.17 V to 1.22 V of Vsg at 10 uA, well
-  beyond the 0.6 V to 0.9 V that bias_gen expects on ``ibias``. The diode and every mirror
-  became low-Vt devices.
-- **DC gain of 48 dB.** With 10 MOhm across C2, int2 had a DC gain of 50, so x2 drove the
-  summing node against x1 and Ra1 loaded ota1 heavily. Inductors across C2 then made int2 a
-  DC follower, and the solver found only the state with its outputs and inputs near VDD and
-  the input pair off, even with node sets (a transient from 0.6 V showed that the right state
-  is stable). Inductors from int2's virtual grounds to VCM avoid both. At 1 kH they
-  still left a few percent of x1 on vg2 at 1 Hz, which ota2 amplified. At 1 mH they keep x2
-  quiet below about 1 MHz, and the gain now reads 74 dB at tt.
-- **Low first-stage gain.** The pair sees only 0.28 V of Vds, where a 2 um channel gives a
-  gm/gds of 74. A 3 um channel raised it to about 100.
-- **Flicker of the loads.** NMOS flicker in this kit is several times that of low-Vt PMOS, and
-  three 10/20 devices gave about a third of the noise at 1 kHz. The loads became four 13/20
-  devices at gm/Id of about 8, which also let the pair shrink to 480 um2 and lighten C1's load.
-- **Poor gain margin.** Raising Rz to 9 kOhm bought phase margin, but the loop gain flattens at
-  about gm1 Rz above the output pole and the gain margin at ff_cold fell to 4 dB. We returned
-  to 3 kOhm and raised gm2 instead with a short 30/0.5 second-stage device (gm/Id 17).
-- **GBW below 10 MHz at ss_hot.** The bias falls by 10% to 14% at the high-resistance corners
-  and gm/Id falls with temperature. The ota1 tail went from 8 to 10 uA and Cc from 1.0 to 0.7 pF.
-- **Optimistic CM margin.** With a 20/2 sense pair whose body sat on its source, the two-run
-  estimate read the CM margin 6 deg high, because the reference reached the sense node through
-  the pair's gate capacitance. A 4/1 pair with its body on ``vdd`` brought the error under
-  1.2 deg.
-- **Mirror ratios off by width.** ota2's output common mode sat 106 mV high at ss_cold. Its
-  5 um load-bias device mirrored 12% more current than the 10 um diode, because the models
-  bin by width. Every PMOS current source now uses the same 8/2 unit, and the offset is under
-  20 mV at every corner.
-- **Positive DC path in the ota2 bench.** x2 reaches vg2 again through the summing node, x1
-  and R2. With int1 in the bench and a weak hold across C2, 1 pA of imbalance railed x2.
-  A strong hold instead coupled the output common mode into the input pair and left the open
-  CM loop with a right-half-plane pole (phase -180 deg at DC). We drive x1 from a stiff source
-  and keep 1 GOhm across C2.
-
 Results
 -------
 
