@@ -6,7 +6,7 @@ SIGNOFF_SIM := signoff sim signoff/adc.toml
 
 -include rtl/logic.mk
 
-.PHONY: all test modulator signoff recovery noise clean
+.PHONY: all test modulator signoff recovery noise quantizer clean
 
 # main job: the modulator at the typical corner, +0.25 FS
 all: modulator
@@ -32,6 +32,11 @@ recovery: logic-so
 # first integrator noise with its DAC, sinks and bias, every corner
 noise:
 	$(SIGNOFF_SIM) int1_noise --corner tt,ss_cold,ss_hot,ff_cold
+
+# comparator offset over ten mismatch samples, quantizer thresholds and summing-node pole
+quantizer:
+	$(SIGNOFF_SIM) comparator --corner tt --samples 10
+	$(SIGNOFF_SIM) quantizer --corner tt,ss_cold,ss_hot,ff_cold
 
 clean:
 	rm -rf build

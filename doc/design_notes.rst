@@ -40,6 +40,17 @@ all 28 main units and all fast units pointed at one side, a full-scale DAC step 
 x1 by a whole unit. The bench clock now falls at 2 ns, which loads the reset values at once,
 and the integrators start at the mean states of the DC input (x1 = kf2 u, x2 = 0.57 u).
 
+**Common-mode kick at the start, still open.** The operating point holds the integrator
+outputs and virtual grounds with ``.ic``, so the amplifiers start out of balance. In the first
+100 ns the first integrator's virtual grounds rise together to about 1.2 V, its low-Vt input
+pair starves, and x1 loses its start value before the Rin and sink path pulls the common mode
+back within about 0.7 us. At the ss corners the loop then needs up to about 20 clocks, so the
+first codes of the averaging window at ss_cold still carry the transient (the DC rows are met
+with the window 15 clocks after the first code). A start in which the amplifiers' inner nodes
+are initialised as well is not built yet. The episode also shows that a common-mode step on
+the virtual grounds can cut off ota1's input pair for a few hundred nanoseconds. No run has
+shown it outside the start.
+
 **Noise referred to half the input.** The first ``int1_noise`` drove INP from one source and
 INN from its negative, and referred the noise to the first source, which is half the
 differential input. It read 35 nV/rtHz, below the 41 nV/rtHz of Rin alone. The input is now
@@ -83,6 +94,53 @@ Integrator amplifiers
   A strong hold instead coupled the output common mode into the input pair and left the open
   CM loop with a right-half-plane pole (phase -180 deg at DC). We drive x1 from a stiff source
   and keep 1 GOhm across C2.
+
+Quantizer, summing node and bias
+--------------------------------
+
+- **Kickback of a plain StrongARM.** The first comparator had the lvt signal and reference
+  pairs inside the StrongARM. Behind 30 kOhm it kicked its inputs by 170 mV common mode and
+  25 mV differential. In the quantizer, the summing node (30 kOhm, seven gates) and the ladder
+  taps recovered at different rates, so the two pairs' gm differed during the decision. The
+  +-100 mV thresholds read +-154 mV and the +-150 mV ones lay beyond +-180 mV. The pairs moved
+  into a static preamplifier.
+- **Wrong decisions from the solver.** With trapezoidal integration and 2 ns steps, 5 mV
+  decisions repeated the previous result, and ringing on the SR outputs made a one-point
+  glitch to 1.5 V that a measure counted as a decision. Gear integration, a tighter reltol and
+  shorter steps fixed both.
+- **Source node bootstrapped by the latch.** Behind 30 kOhm the input gates follow the shared
+  source node, which the latch kicked through the pair's drain capacitance (32 mV at the
+  inputs). The MIM capacitor on that node brought it to 4 mV.
+- **Latch channel charge.** At reset the latch pair dumped its channel charge onto the
+  preamplifier outputs (0.28 V dip), which reached the inputs as 4.3 mV at tt and 7 mV at
+  ff_cold. Full-size antiphase dummies moved the dip to the start of evaluation. Half-size
+  dummies balance the two edges, and the kick is now 0.5 mV to 1.4 mV.
+- **Mirror ratios by width.** A 6 um tail device copied 2.46 uA from a 2 um, 1 uA diode,
+  because the models bin by width. Every ratio in the comparator and in bias_gen is now built
+  from equal units. In bias_gen a 4 um device against an 8 um one had been 2.3 % off.
+- **Memory through the SR latch.** With a larger lvt latch pair, one mismatch sample with a
+  10 mV offset kept its previous decision against 26 mV at the preamplifier output. The NOR
+  latch loaded ``la`` and ``lb`` according to its state, and the latch pair's gate
+  capacitance divided down the preamplifier's differential at the start of evaluation.
+  Inverters now isolate the SR latch (NAND), and the latch pair became standard-Vt, whose
+  mismatch is 1.9 times lower.
+- **Decision test with mismatch.** A fixed +-5 mV test fails whenever a sample's offset
+  exceeds 5 mV, and signoff voided those runs. The test now runs about the sample's own
+  offset. The mismatch draw is kept across ``alterparam`` and ``reset``.
+- **Fixed common-mode current in the quantizer bench.** A constant 1.75 uA lifted ``sp``/``sn``
+  by 7.5 mV above the taps at ss_cold, where Rs is 14 % higher. Through the shared tail this
+  scaled the thresholds by 4 % (6.3 mV at +-150 mV). The real fast DAC current follows the
+  bias resistor, so the bench now scales its current from a replica of Rs.
+- **bias_gen amplifier headroom.** The first version had an NMOS-input amplifier driving an
+  NMOS follower. The amplifier's tail sat at 0.13 V (triode) and the follower needed 1.24 V on
+  its gate. The lvt PMOS-input amplifier and the NMOS common-source driver replaced them.
+- **bias_gen start-up.** A start-up that pulled the PMOS diode low started a relaxation
+  oscillation, because the amplifier charged its 3.2 pF slowly. The current settled 14.5 us
+  after the ramp at ss_cold. Lifting the driver gate instead settles within 0.5 us.
+- **Model check at ss.** A 0.42/20 pfet_01v8 fails the model's parameter check at ss (Pclm
+  negative). The start-up stack uses 0.5 um devices.
+- **Bench loads.** Standard PMOS diodes sat 1.17 V below ``vdd``. The bench loads are low-Vt
+  diodes, as in the amplifiers.
 
 Logic
 -----

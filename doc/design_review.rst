@@ -40,23 +40,29 @@ part stands on ``signoff/pending``.
      - serious
      - Rin = 50 kOhm, res_high_po sinks of 100 kOhm, DAC sources in the
        budget.
-     - ``int1_noise``: ``.noise`` of the first integrator with its DAC,
-       sinks and bias, input-referred over 20 Hz to 20 kHz, every corner.
+     - Row ``int1_noise`` (at most 15 uV rms): ``.noise`` of the first
+       integrator with its DAC, sinks and bias, input-referred over 20 Hz to
+       20 kHz, every corner (9.4 to 12.2 uV rms). The model's use of it waits
+       for the model.
    * - 4
      - Sixteen whole-modulator runs at 15 minutes each use the whole CI aim.
      - serious
      - Runs start near steady operation, settle 16 clocks, save five code
        nodes and two supply currents, and use KLU with the bridges'
        truncation tolerance restored.
-     - CI time table in the README.
+     - CI time table in the README: 6.5 minutes a DC run at ss_cold, 7.9 at
+       ff_cold, with six runs in parallel.
    * - 5
      - Comparator input capacitance with 40 kOhm at the summing node gives a
        32 ns pole.
      - serious
      - Summing network at 30 kOhm. The comparator puts its input pairs in a
        static preamplifier, so the summing node sees small static gates.
-     - ``comparator`` bench (offset in each mismatch sample, kickback,
-       decision time) and ``quantizer`` bench (``summing_pole_ns``).
+     - ``make quantizer``: the ``comparator`` bench (offset in each of ten
+       mismatch samples, kickback, decision time) and the ``quantizer`` bench
+       (``summing_pole_ns``, 13 to 16 ns). Results are in
+       ``doc/notes/quantizer.rst``. No CI row holds them, because a
+       comparator run takes about three minutes.
    * - 6
      - The first coefficients locked into a railed oscillation at the low-RC
        corner and never recovered.
@@ -65,7 +71,8 @@ part stands on ``signoff/pending``.
        (c1 = 0.6, c2 = 0.7, k0 = 0.6, kf2 = 2.0), built into the summing and
        fast DAC currents.
      - ``make recovery``: the modulator on transistors at ff_cold from railed
-       integrators with zero input. See R1 for every corner.
+       integrators with zero input (17 and 20 clocks to leave codes 0 and
+       28). R1 covers every corner.
    * - 7
      - The supply figure mixed the flow's power report with the DC bench.
      - moderate
@@ -101,7 +108,9 @@ part stands on ``signoff/pending``.
      - serious
      - A transistor run from railed integrators, both signs, must reach the
        correct mean code.
-     - ``modulator_railed`` bench (see its row in ``signoff/adc.toml``).
+     - Rows ``railed_recovery`` (at most 32 clocks) and ``railed_mean`` (at
+       most 2 % FS) of ``signoff/adc.toml``, both rails at every corner. The
+       model's repeat of the railed and +2 dBFS checks waits for the model.
    * - R2
      - The 2 ns jitter is not defined. White period jitter of 2 ns
        accumulates and gives -67 dBc near a 1 kHz tone at 100 Hz offset.

@@ -1,0 +1,153 @@
+Quantizer, summing node and bias
+================================
+
+The quantizer is seven comparators on the summing node ``sp``/``sn``, a res_high_po ladder of
+six 10 kOhm segments (0.69 um wide) between ``vrefp`` and ``vrefn``, and a two-inverter clock
+buffer. The ladder draws 2.5 uA from the references. Comparator k compares y = V(sp) - V(sn)
+with tap (k) minus tap (6 - k), so its threshold is -150 + 50 k mV. The circuit carries wire
+estimates of 40 fF on ``sp`` and ``sn``, 10 fF on each tap and output and 50 fF on the
+buffered clock.
+
+The summing node is the plan's network in res_high_po 0.69 um: Ra1 = 85.7 kOhm, Ra2 =
+73.5 kOhm, Rz = 194 kOhm to ``vcm`` and Rs = 343 kOhm to ``vss`` on each side, 30 kOhm in
+parallel. Rs returns the fast DAC's 1.75 uA of common-mode current.
+
+Comparator
+----------
+
+Each comparator is a static preamplifier followed by a StrongARM latch and an SR latch. The
+low-Vt PMOS signal pair and reference pair (3/4 um each, 12 um2) share one source node and one
+3 uA tail, with their bodies on that node, and drive two 436 kOhm res_high_po loads to ``vss``.
+Sharing the tail makes the ratio of the two pairs' gm depend only on the difference of their
+common modes, and ``sp``/``sn`` and the taps all sit at ``vcm``. A 0.45 pF MIM capacitor holds
+the source node. The tail is three 1 uA units mirrored from a low-Vt diode on a 1.15 MOhm
+res_high_po (0.35 um), so the bias follows ``vdd`` and the resistor corner.
+
+The latch is a PMOS StrongARM with a 2/1 standard-Vt input pair on the preamplifier outputs.
+It evaluates while ``clk`` is high, through one internal inverter. Two half-size PMOS dummies
+on the preamplifier outputs, with source and drain on the inverted clock, take back most of
+the channel charge that the latch pair pulls at each edge. The latch outputs go through
+inverters to a NAND SR latch, so ``outp`` and ``outn`` hold full swing for the whole period.
+
+======================================== ==========================================
+Item                                     Value (tt, range over the four corners)
+======================================== ==========================================
+Preamplifier gain                        2.68 (2.41 to 2.79), 5 to 8 % lower at +-150 mV
+Preamplifier time constant               7.7 ns (5.8 to 9.7 ns)
+Preamplifier output common mode          0.65 V (0.48 to 0.77 V)
+Input capacitance, each input, 1 MHz     43 fF (37 to 47 fF)
+Supply current at 2.56 MHz               4.2 uA (2.9 to 5.7 uA)
+Decision time, 5 mV overdrive            5.5 ns (3.5 to 10.0 ns)
+Poly resistor per comparator             2.0 mm of 0.35 um res_high_po
+======================================== ==========================================
+
+Gain, time constant and input capacitance come from hand runs (``.op`` and ``.ac`` with the
+clock low), the rest from the bench. The preamplifier pole adds to the summing-node pole in
+the loop delay.
+
+Bias generator
+--------------
+
+A low-Vt PMOS pair compares ``vcm`` with the top of a 50 kOhm res_high_po resistor of the same
+width and length as Rin (1.41 um by 215.89 um). It drives an NMOS common-source device into a
+low-Vt PMOS diode, whose two 6 uA units feed the resistor, so Iref = ``vcm`` / 50 kOhm. The
+amplifier's 1 uA tail is mirrored from the same diode. One more 6 uA unit feeds an NMOS diode
+(L = 8 um), and the outputs sink 10, 5, 6 and 3 uA. A 3.2 pF MIM capacitor on the amplifier
+output sets the dominant pole. The start-up device lifts that output while the NMOS diode
+carries no current. It is sensed through a stack of four 0.5/20 PMOS devices, which draw
+0.09 to 0.25 uA once the loop runs.
+
+The bench loads each output with a low-Vt diode, which sits 0.72 V to 0.85 V below ``vdd``.
+The outputs then sit 0.1 % to 2 % above the ideal ratio to Iref (for ``ib_dac``, 6.07 uA at
+Iref = 11.98 uA at tt), mostly from channel-length modulation between the diode at 0.66 V and
+the outputs near 1.05 V. The whole block draws 40 uA (ss_hot) to 55 uA (ff_cold), output
+currents included.
+
+The loop gain comes from an AC run on ``vcm``. The amplifier's other input is the resistor
+node, so x / vcm = T / (1 + T) and T follows without opening the loop. Hand runs on a copy of
+the cell with the loop broken by 1 GH and 1 F gave 73.8, 75.6, 76.8 and 70.5 deg (tt, ss_cold,
+ss_hot, ff_cold), so the bench reads the margin 1.1 to 1.4 deg low.
+
+Testbenches
+-----------
+
+- ``benches/comparator.sp`` drives all four inputs through 30 kOhm. A ramp of 0.1 mV a cycle
+  over +-40 mV gives ``offset_mv`` from the first high decision. A second run then alternates
+  +-5 mV about that offset for 16 cycles. ``decision_ns`` runs from the 50 % point of ``clk``
+  to ``outp`` crossing mid-supply. ``kickback_mv`` is the largest deviation of any of the four
+  inputs from its value just before the edge, over a whole cycle. ``supply_ua`` is the mean
+  supply current over 14 cycles.
+- ``benches/quantizer.sp`` drives x1 and x2 through 200 Ohm as by the amplifiers. The fast
+  DAC's common-mode current comes from current sources that the control section sets from a
+  replica of Rs at 0.6 V, as the real DAC current follows the bias resistor. A 40 mV step of y
+  during reset and one back during evaluation give ``summing_pole_ns`` (time to 63 %, the
+  larger of the two). Then y ramps over +-8 mV around each threshold at 0.5 mV a cycle, and
+  ``threshold_error_mv`` is the largest difference between y at the first high decision, less
+  half a step, and (k - 3) / 3 of the reference span at the pins.
+- ``benches/bias_loop.sp`` and ``benches/bias_startup.sp`` as described above. The start-up
+  run ramps ``vdd`` in 10 us through 1 Ohm and runs to 150 us. The current is that of the
+  reference resistor.
+
+Both transient benches use Gear integration. The comparator bench runs at reltol 1e-5 with
+steps up to 0.5 ns, and the quantizer bench at reltol 1e-4 with steps up to 1 ns. A check
+against reltol 1e-5 and 0.1 ns steps moved the offset by less than 0.05 mV at 1e-5 and by
+0.1 to 0.4 mV at 1e-4.
+
+Results
+-------
+
+Final runs through ``signoff sim`` at the four corners (schematic, no mismatch):
+
+============ ======= ============================================================
+Bench        Corner  Figures
+============ ======= ============================================================
+comparator   tt      offset_mv -0.03, decision_ns 5.46, kickback_mv 1.31, supply_ua 4.23
+comparator   ss_cold offset_mv -0.03, decision_ns 10.01, kickback_mv 0.52, supply_ua 2.89
+comparator   ss_hot  offset_mv -0.03, decision_ns 7.52, kickback_mv 0.62, supply_ua 3.18
+comparator   ff_cold offset_mv -0.03, decision_ns 3.49, kickback_mv 1.41, supply_ua 5.72
+quantizer    tt      threshold_error_mv 0.28, summing_pole_ns 14.50
+quantizer    ss_cold threshold_error_mv 0.23, summing_pole_ns 14.61
+quantizer    ss_hot  threshold_error_mv 0.35, summing_pole_ns 15.83
+quantizer    ff_cold threshold_error_mv 0.22, summing_pole_ns 13.15
+bias_loop    tt      pm_deg 72.66, iref_ua 11.98
+bias_loop    ss_cold pm_deg 74.25, iref_ua 10.75
+bias_loop    ss_hot  pm_deg 75.87, iref_ua 10.36
+bias_loop    ff_cold pm_deg 69.29, iref_ua 14.13
+bias_startup tt      settle_us 0, iref_ua 11.98
+bias_startup ss_cold settle_us 0.44, iref_ua 10.75
+bias_startup ss_hot  settle_us 0.10, iref_ua 10.36
+bias_startup ff_cold settle_us 0, iref_ua 14.13
+============ ======= ============================================================
+
+A settling time of 0 means the reference current was already within 1 % of its final value
+when the ramp ended. The threshold error includes the 0.25 mV resolution of the ramp.
+
+Mismatch
+--------
+
+``signoff sim build/dev/quant.toml comparator --corner tt --samples 10`` on the final comparator:
+
+================== =========================================================
+Figure             10 samples (tt)
+================== =========================================================
+offset_mv          -2.23, 5.67, -3.93, -3.43, -8.43, -0.53, -3.23, -7.83,
+                   -11.03, -2.83 (samples 1 to 10)
+Offset spread      sigma 4.65 mV about a mean of -3.78 mV, rms 5.80 mV
+decision_ns        4.32 to 8.51 (at +-5 mV about each sample's offset)
+kickback_mv        0.73 to 1.38
+supply_ua          4.02 to 4.48
+================== =========================================================
+
+The nominal offset is -0.03 mV, and an estimate from the device areas gives a sigma of about
+7 mV (6.3 mV from the four pair devices, 2 to 3 mV from the latch). The mean of -3.8 mV is
+probably the generator's: for seeds 1 to 12, the first mismatch draw of a test transistor came
+out on the same side of nominal 10 times. An earlier version (lvt latch pair, NOR SR latch)
+gave a sigma of 6.9 mV over 10 samples.
+
+Open points
+-----------
+
+- The quantizer bench has no fast DAC output capacitance on ``sp``/``sn`` (seven switch pairs).
+- The preamplifier adds a pole of 6 to 10 ns in series with the summing node.
+- The seven comparators draw 30 uA at tt and 40 uA at ff_cold, most of it static.
+- The benches print ngspice's own measure lines next to the figures.

@@ -37,6 +37,64 @@ divider), and an audio band.
    main_sel[27:0], fast_sel[6:0]      data-weighted averaging, retiming on CLK fall
 ```
 
+## Results
+
+All figures below come from one `signoff run signoff/adc.toml` of this tree (2026-12-20),
+whose verdict was SIGNOFF OPEN with the three model rows pending. "Schematic" means every
+analog block as hand-written transistor netlists with estimated wire loads; no block is drawn
+yet, so the rows that ask for the extracted DAC array are judged on the schematic until it is.
+The logic runs inside ngspice through d_cosim and draws no current there; its share of DVDD is
+about 19 uA at 1.8 V, an OpenSTA estimate from the routed netlist with simulated activity.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| sndr | >= 68 dB | not measured | | model | pending: model not built |
+| dynamic_range | >= 78 dB | not measured | | model | pending: model not built |
+| peak_sndr (stretch) | >= 72 dB | not measured | | model | printed, gates nothing |
+| jitter_loss (stretch) | <= 2 dB | not measured | | model | printed, gates nothing |
+| dac_unit_sigma | <= 0.2 % | 0.099 % | tt, mean of 10 samples | schematic array | met |
+| ota1_dm_gain | >= 60 dB | 73.6 dB | ss_hot | schematic | met |
+| ota1_dm_pm | >= 60 deg | 68.4 deg | ff_cold | schematic | met |
+| ota1_cm_gain | >= 60 dB | 75.2 dB | ss_hot | schematic | met |
+| ota1_cm_pm | >= 60 deg | 70.6 deg | ff_cold | schematic | met |
+| ota2_dm_gain | >= 60 dB | 69.1 dB | ss_hot | schematic | met |
+| ota2_dm_pm | >= 60 deg | 83.6 deg | ff_cold | schematic | met |
+| ota2_cm_gain | >= 60 dB | 79.1 dB | ss_hot | schematic | met |
+| ota2_cm_pm | >= 60 deg | 69.5 deg | ff_cold | schematic | met |
+| bias_pm | >= 60 deg | 69.3 deg | ff_cold | schematic | met |
+| bias_startup | <= 20 us | 0.44 us | ss_cold | schematic | met |
+| dc_mean_tt | <= 2 % FS | 0.062 % FS | tt, +0.25 FS | schematic | met |
+| dc_mean | <= 2 % FS | 0.62 % FS | ss_hot, -0.25 FS | schematic (array not drawn) | met on the schematic |
+| supply_current | <= 0.7 mA | 0.325 mA | tt | schematic | met |
+| model_agreement | <= 1 % FS | not measured | | model | pending: model not built |
+| logic_failures | 0 | 0 | 20,000 cycles | RTL | met |
+| logic_cycles | >= 10,000 | 20,000 | | RTL | met |
+| logic_reset | 0 bits | 0 | Icarus | RTL | met |
+| flow_violations | 0 | 0 | | routed netlist | met |
+| setup_slow | >= 0 ns | 8.31 ns | ss 100 C 1.60 V | routed netlist | met |
+| hold_slow | >= 0 ns | 0.58 ns | | routed netlist | met |
+| setup_fast | >= 0 ns | 9.46 ns | ff -40 C 1.95 V | routed netlist | met |
+| hold_fast | >= 0 ns | 0.11 ns | | routed netlist | met |
+
+The project adds three rows of its own.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| railed_recovery | <= 32 clocks | 20 clocks | ff_cold, negative rail | schematic | met |
+| railed_mean | <= 2 % FS | 0.056 % FS | ss_cold, negative rail | schematic | met |
+| int1_noise | <= 15 uV rms | 12.2 uV rms (-90.8 dBFS) | ss_hot | schematic, .noise estimate | met |
+
+The railed runs start both integrators at 1.2 V differential with zero input. At ff_cold, the
+corner that the review found riskiest, the codes left 0 and 28 for good after 17 clocks
+(positive rail) and 20 clocks (negative rail), and the mean of the next 128 codes was 13.99 in
+both cases. The other corners needed 7 to 11 clocks. `make recovery` repeats the ff_cold pair.
+
+Figures that no row holds, from `signoff sim` runs of the block benches at the four corners
+(schematic): the comparator decides in 3.5 to 10.0 ns at 5 mV overdrive with 0.5 to 1.4 mV of
+kickback behind 30 kOhm and 2.9 to 5.7 uA each, and its offset over ten mismatch samples at tt
+has a sigma of 4.65 mV (budget 10 mV); the quantizer thresholds lie within 0.35 mV of
+ideal and the summing-node time constant is 13.2 to 15.8 ns. Block notes are in `doc/notes/`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -56,14 +114,6 @@ period jitter is white accumulates it, and 2 ns of white period jitter already g
 accumulated edge deviation within 2 ns rms over the longest period of the band (50 us). The
 model's jitter input will take this definition.
 
-## Results
-
-Every figure below comes from `signoff` through the named run. "Schematic" means every
-analog block as hand-written transistor netlists with estimated wire loads; no block is drawn
-yet.
-
-RESULTS_TABLE
-
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed (it is on the machine image
@@ -78,7 +128,10 @@ at /usr/local/bin/signoff). It judges what the project builds against the locked
 | `make` | builds the logic for d_cosim and runs the whole modulator at the typical corner at +0.25 FS, printing its codes |
 | `make test` | builds everything, then `signoff run` on every configuration in `signoff/` (the CI command) |
 | `make recovery` | the modulator at ff_cold from railed integrators, both signs, zero input |
+| `make quantizer` | comparator offset over ten mismatch samples, quantizer thresholds and summing-node pole |
+| `make noise` | the first integrator's noise run at the four corners |
 | `make logic-bench` | the logic's self-checking bench and reset test |
+| `make flow` | the logic through the stock OpenROAD flow |
 
 The tools come with the machine image: ngspice 45 with d_cosim, Verilator, Icarus Verilog,
 Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK_ROOT`.
@@ -86,7 +139,18 @@ Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK
 
 ## CI time by bench
 
-CI_TABLE
+From the same run on 8 cores with 6 jobs (and other work on the machine); CI runs the same
+set. The whole `signoff run` took 22.6 minutes of wall time.
+
+| Bench | Runs | Longest run | CPU in all |
+|---|---|---|---|
+| modulator_dc | 8 (4 corners x 2 inputs) | 7.9 min (ff_cold); 6.5 min at ss_cold | 54 min |
+| modulator_railed | 8 (4 corners x 2 rails) | 8.1 min | 62 min |
+| flow | 1 | 8.1 min | 8 min |
+| int1_noise | 4 | 0.7 min | 2.7 min |
+| logic | 1 | under 1 min | under 1 min |
+| ota1_loop, ota2_loop, bias_loop, bias_startup | 4 each | a few seconds | under 1 min |
+| dac_mismatch | 10 samples at tt | 2 s | 10 s |
 
 ## Layout of the repository
 
