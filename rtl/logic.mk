@@ -5,6 +5,9 @@ LOGIC_SOURCES := rtl/adc_logic.sv rtl/adc_logic_cosim.v
 LOGIC_BUILD   := build/logic
 LOGIC_SO      := $(LOGIC_BUILD)/adc_logic_cosim.so
 NGSPICE_SHIM  := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+# vlnggen reads sourcepath in lower case, so the patched shim is reached through a link whose
+# name has no capitals, whatever the folder of the clone
+SHIM_LINK     := /tmp/oursplitloopadc-shim-$(shell printf '%s' '$(CURDIR)' | md5sum | cut -c1-12)
 
 .PHONY: logic-so logic-smoke logic-bench flow logic-power
 
@@ -19,9 +22,10 @@ $(LOGIC_SO): $(LOGIC_SOURCES)
 	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SHIM)/verilator_shim.cpp > $(LOGIC_BUILD)/shim/verilator_shim.cpp
 	grep -q '(1ULL << i)' $(LOGIC_BUILD)/shim/verilator_shim.cpp
 	ln -s $(NGSPICE_SHIM)/ngspice $(NGSPICE_SHIM)/verilator_main.cpp $(LOGIC_BUILD)/shim/
-	echo 'set sourcepath = ( $(CURDIR)/$(LOGIC_BUILD)/shim $$sourcepath )' > $(LOGIC_BUILD)/.spiceinit
+	ln -sfn $(CURDIR)/$(LOGIC_BUILD)/shim $(SHIM_LINK)
+	echo 'set sourcepath = ( $(SHIM_LINK) $$sourcepath )' > $(LOGIC_BUILD)/.spiceinit
 	cd $(LOGIC_BUILD) && ngspice vlnggen -- --top-module adc_logic_cosim $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
-	grep -q '$(LOGIC_BUILD)/shim/verilator_shim.cpp' $(LOGIC_BUILD)/vlnggen.log || { echo "vlnggen did not use the patched shim" >&2; exit 1; }
+	grep -q '$(SHIM_LINK)/verilator_shim.cpp' $(LOGIC_BUILD)/vlnggen.log || { echo "vlnggen did not use the patched shim" >&2; exit 1; }
 	test -f $@ || { tail -20 $(LOGIC_BUILD)/vlnggen.log >&2; exit 1; }
 
 # d_cosim smoke deck, with $ROOT filled in as signoff does
