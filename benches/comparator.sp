@@ -90,9 +90,11 @@ end
 set offset = "$&offset_mv"
 set vosv = "$&vos"
 
-* the rest at +-5 mV about this sample's own offset
+* the rest at +-5 mV about this sample's own offset, options again after reset
 alterparam vos = $vosv
 reset
+option klu
+option method=gear reltol=1e-5
 tran 0.2n 6.6u 0 0.5n
 let tclk = 390.625e-9
 let hv = v(vdd)[0]/2

@@ -11,7 +11,7 @@ xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xpt1 ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3 units, shared by both pairs
 xpt2 ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpt3 ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcts ts vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ holds the source node against latch kicks
+xcts ts vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ holds the source node against latch kicks
 
 * signal and reference pairs, bulk on the shared source
 xsp an inp ts ts sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 12 um2, 3.1 mV each

@@ -51,6 +51,17 @@ are initialised as well is not built yet. The episode also shows that a common-m
 the virtual grounds can cut off ota1's input pair for a few hundred nanoseconds. No run has
 shown it outside the start.
 
+**Railed limit cycle at ff_cold, still open.** From both integrators railed negative with
+zero input, one run at ff_cold settled into a cycle of codes 0 0 0 7 21 28 28 28 21 7 and never
+left it. Another run of the same netlist, in another folder, escaped after 20 clocks. The
+coefficients come from a study with ideal blocks. The real loop adds the comparator
+preamplifier's 6 to 10 ns, the summing node's 13 to 16 ns and the OTAs' finite bandwidth to the
+half clock of designed delay, which raises the noise transfer gain at the low-RC corner toward
+the value at which the plan's first coefficients locked up. The fix is to derive the
+coefficients again with those delays (in the model) and to check the railed starts on
+transistors at every corner. An overload detector that resets the integrators would be the
+fallback.
+
 **Noise referred to half the input.** The first ``int1_noise`` drove INP from one source and
 INN from its negative, and referred the noise to the first source, which is half the
 differential input. It read 35 nV/rtHz, below the 41 nV/rtHz of Rin alone. The input is now

@@ -71,8 +71,9 @@ part stands on ``signoff/pending``.
        (c1 = 0.6, c2 = 0.7, k0 = 0.6, kf2 = 2.0), built into the summing and
        fast DAC currents.
      - ``make recovery``: the modulator on transistors at ff_cold from railed
-       integrators with zero input (17 and 20 clocks to leave codes 0 and
-       28). R1 covers every corner.
+       integrators with zero input. The loop still has a railed limit cycle
+       at ff_cold, which one run of the negative rail entered and never left
+       (``signoff/pending``). R1 covers every corner.
    * - 7
      - The supply figure mixed the flow's power report with the DC bench.
      - moderate
@@ -110,7 +111,10 @@ part stands on ``signoff/pending``.
        correct mean code.
      - Rows ``railed_recovery`` (at most 32 clocks) and ``railed_mean`` (at
        most 2 % FS) of ``signoff/adc.toml``, both rails at every corner. The
-       model's repeat of the railed and +2 dBFS checks waits for the model.
+       case holds on transistors: at ff_cold from the negative rail one run
+       locked into a 10-clock railed cycle. The row is missed and pending.
+       The model's repeat of the railed and +2 dBFS checks waits for the
+       model.
    * - R2
      - The 2 ns jitter is not defined. White period jitter of 2 ns
        accumulates and gives -67 dBc near a 1 kHz tone at 100 Hz offset.

@@ -19,11 +19,11 @@ Each comparator is a static preamplifier followed by a StrongARM latch and an SR
 low-Vt PMOS signal pair and reference pair (3/4 um each, 12 um2) share one source node and one
 3 uA tail, with their bodies on that node, and drive two 436 kOhm res_high_po loads to ``vss``.
 Sharing the tail makes the ratio of the two pairs' gm depend only on the difference of their
-common modes, and ``sp``/``sn`` and the taps all sit at ``vcm``. A 0.45 pF MIM capacitor holds
-the source node. The tail is three 1 uA units mirrored from a low-Vt diode on a 1.15 MOhm
+common modes, and ``sp``/``sn`` and the taps all sit at ``vcm``. A 1 pF MIM capacitor holds the
+source node. The tail is three 1 uA units mirrored from a low-Vt diode on a 1.15 MOhm
 res_high_po (0.35 um), so the bias follows ``vdd`` and the resistor corner.
 
-The latch is a PMOS StrongARM with a 2/1 standard-Vt input pair on the preamplifier outputs.
+The latch is a PMOS StrongARM with a 2/1 low-Vt input pair on the preamplifier outputs.
 It evaluates while ``clk`` is high, through one internal inverter. Two half-size PMOS dummies
 on the preamplifier outputs, with source and drain on the inverted clock, take back most of
 the channel charge that the latch pair pulls at each edge. The latch outputs go through
@@ -92,6 +92,57 @@ Both transient benches use Gear integration. The comparator bench runs at reltol
 steps up to 0.5 ns, and the quantizer bench at reltol 1e-4 with steps up to 1 ns. A check
 against reltol 1e-5 and 0.1 ns steps moved the offset by less than 0.05 mV at 1e-5 and by
 0.1 to 0.4 mV at 1e-4.
+
+Problems met on the way
+-----------------------
+
+- **Kickback of a plain StrongARM.** The first comparator had the lvt signal and reference
+  pairs inside the StrongARM. Behind 30 kOhm it kicked its inputs by 170 mV common mode and
+  25 mV differential. In the quantizer, the summing node (30 kOhm, seven gates) and the ladder
+  taps recovered at different rates, so the two pairs' gm differed during the decision. The
+  +-100 mV thresholds read +-154 mV and the +-150 mV ones lay beyond +-180 mV. The pairs moved
+  into a static preamplifier.
+- **Wrong decisions from the solver.** With trapezoidal integration and 2 ns steps, 5 mV
+  decisions repeated the previous result, and ringing on the SR outputs made a one-point
+  glitch to 1.5 V that a measure counted as a decision. Gear integration, a tighter reltol and
+  shorter steps fixed both.
+- **Source node bootstrapped by the latch.** Behind 30 kOhm the input gates follow the shared
+  source node, which the latch kicked through the pair's drain capacitance (32 mV at the
+  inputs). A MIM capacitor on that node brought it to 4 mV. With the final latch, 0.45 pF
+  still let 4 mV through at ff_cold, and 1 pF gives 2.2 mV.
+- **Latch channel charge.** At reset the latch pair dumped its channel charge onto the
+  preamplifier outputs (0.28 V dip), which reached the inputs as 4.3 mV at tt and 7 mV at
+  ff_cold. Full-size antiphase dummies moved the dip to the start of evaluation. Half-size
+  dummies balance the two edges better.
+- **Mirror ratios by width.** A 6 um tail device copied 2.46 uA from a 2 um, 1 uA diode,
+  because the models bin by width. Every ratio in the comparator and in bias_gen is now built
+  from equal units. In bias_gen a 4 um device against an 8 um one had been 2.3 % off.
+- **Memory through the SR latch.** With a larger lvt latch pair, one mismatch sample with a
+  10 mV offset kept its previous decision against 26 mV at the preamplifier output. The NOR
+  latch loaded ``la`` and ``lb`` according to its state, and the latch pair's gate
+  capacitance divided down the preamplifier's differential at the start of evaluation.
+  Inverters now isolate the SR latch (NAND). A standard-Vt latch pair, which matches 1.9
+  times better, was tried too, but its gate sits near 0.6 V, so the pair stays low-Vt.
+- **Options lost on reset.** ngspice's ``reset`` drops the options set in the control section,
+  so the comparator bench's second run fell back to trapezoidal integration at reltol 1e-3 and
+  decided against the input at ff_cold. The bench sets them again after ``reset``.
+- **Decision test with mismatch.** A fixed +-5 mV test fails whenever a sample's offset
+  exceeds 5 mV, and signoff voided those runs. The test now runs about the sample's own
+  offset. The mismatch draw is kept across ``alterparam`` and ``reset``.
+- **Fixed common-mode current in the quantizer bench.** A constant 1.75 uA lifted ``sp``/``sn``
+  by 7.5 mV above the taps at ss_cold, where Rs is 14 % higher. Through the shared tail this
+  scaled the thresholds by 4 % (6.3 mV at +-150 mV). The real fast DAC current follows the
+  bias resistor, so the bench now scales its current from a replica of Rs.
+- **bias_gen amplifier headroom.** The first version had an NMOS-input amplifier driving an
+  NMOS follower. The amplifier's tail sat at 0.13 V (triode) and the follower needed 1.24 V on
+  its gate. The lvt PMOS-input amplifier and the NMOS common-source driver replaced them.
+- **bias_gen start-up.** A start-up that pulled the PMOS diode low started a relaxation
+  oscillation, because the amplifier charged its 3.2 pF slowly. The current settled 14.5 us
+  after the ramp at ss_cold. Lifting the driver gate instead settles within 0.5 us.
+- **Model check at ss.** A 0.42/20 pfet_01v8 fails the model's parameter check at ss (Pclm
+  negative). The start-up stack uses 0.5 um devices.
+- **Bench loads.** Standard PMOS diodes sat 1.17 V below ``vdd``. The bench loads are low-Vt
+  diodes, as in the amplifiers.
 
 Results
 -------

@@ -52,7 +52,7 @@ about 19 uA at 1.8 V, an OpenSTA estimate from the routed netlist with simulated
 | dynamic_range | >= 78 dB | not measured | | model | pending: model not built |
 | peak_sndr (stretch) | >= 72 dB | not measured | | model | printed, gates nothing |
 | jitter_loss (stretch) | <= 2 dB | not measured | | model | printed, gates nothing |
-| dac_unit_sigma | <= 0.2 % | 0.099 % | tt, mean of 10 samples | schematic array | met |
+| dac_unit_sigma | <= 0.2 % | 0.099 % | tt, mean of 10 samples | schematic (array not drawn) | met on the schematic |
 | ota1_dm_gain | >= 60 dB | 73.6 dB | ss_hot | schematic | met |
 | ota1_dm_pm | >= 60 deg | 68.4 deg | ff_cold | schematic | met |
 | ota1_cm_gain | >= 60 dB | 75.2 dB | ss_hot | schematic | met |
@@ -80,14 +80,18 @@ The project adds three rows of its own.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| railed_recovery | <= 32 clocks | 20 clocks | ff_cold, negative rail | schematic | met |
+| railed_recovery | <= 32 clocks | 160 clocks (never left the rails) | ff_cold, negative rail, clean-clone CI run | schematic | missed, pending |
 | railed_mean | <= 2 % FS | 0.056 % FS | ss_cold, negative rail | schematic | met |
 | int1_noise | <= 15 uV rms | 12.2 uV rms (-90.8 dBFS) | ss_hot | schematic, .noise estimate | met |
 
 The railed runs start both integrators at 1.2 V differential with zero input. At ff_cold, the
-corner that the review found riskiest, the codes left 0 and 28 for good after 17 clocks
-(positive rail) and 20 clocks (negative rail), and the mean of the next 128 codes was 13.99 in
-both cases. The other corners needed 7 to 11 clocks. `make recovery` repeats the ff_cold pair.
+corner that the review found riskiest, the loop has a railed limit cycle (codes 0 0 0 7 21 28
+28 28 21 7, repeating every 10 clocks). From the negative rail the clean-clone CI run of this
+tree locked into it for all 160 clocks. The run above, of the same netlist, escaped it after 20
+clocks, and after 17 clocks from the positive rail, so the outcome hangs on small numerical
+differences. The other corners left the rails after 7 to 11 clocks. This row stands on the
+pending list until the coefficients are derived again with the real loop delays.
+`make recovery` repeats the ff_cold pair.
 
 Figures that no row holds, from `signoff sim` runs of the block benches at the four corners
 (schematic): the comparator decides in 3.5 to 10.0 ns at 5 mV overdrive with 0.5 to 1.4 mV of
