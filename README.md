@@ -165,6 +165,6 @@ set. The whole `signoff run` took 22.6 minutes of wall time.
 | `benches/` | ngspice decks, one a bench |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the logic's OpenROAD flow set-up |
-| `scripts/` | the logic bench and flow bench commands |
+| `scripts/` | the logic bench and flow bench commands, and the generator of the two DAC cells |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design notes, design review, block notes |
