@@ -33,11 +33,11 @@ inverters to a NAND SR latch, so ``outp`` and ``outn`` hold full swing for the w
 Item                                     Value (tt, range over the four corners)
 ======================================== ==========================================
 Preamplifier gain                        2.68 (2.41 to 2.79), 5 to 8 % lower at +-150 mV
-Preamplifier time constant               7.7 ns (5.8 to 9.7 ns)
+Preamplifier time constant               8.1 ns (6.1 to 10.2 ns)
 Preamplifier output common mode          0.65 V (0.48 to 0.77 V)
-Input capacitance, each input, 1 MHz     43 fF (37 to 47 fF)
+Input capacitance, each input, 1 MHz     43 fF (38 to 47 fF)
 Supply current at 2.56 MHz               4.2 uA (2.9 to 5.7 uA)
-Decision time, 5 mV overdrive            5.5 ns (3.5 to 10.0 ns)
+Decision time, 5 mV overdrive            1.9 ns (1.2 to 3.2 ns)
 Poly resistor per comparator             2.0 mm of 0.35 um res_high_po
 ======================================== ==========================================
 

@@ -86,8 +86,8 @@ The project adds three rows of its own.
 
 The railed runs start both integrators at 1.2 V differential with zero input. At ff_cold, the
 corner that the review found riskiest, the loop has a railed limit cycle (codes 0 0 0 7 21 28
-28 28 21 7, repeating every 10 clocks). From the negative rail the clean-clone CI run of this
-tree locked into it for all 160 clocks. The run above, of the same netlist, escaped it after 20
+28 28 21 7, repeating every 10 clocks). From the negative rail one clean-clone CI run of this
+tree stayed in it for all 160 clocks and the next left it after 80. The run above, of the same netlist, escaped it after 20
 clocks, and after 17 clocks from the positive rail, so the outcome hangs on small numerical
 differences. The other corners left the rails after 7 to 11 clocks. This row stands on the
 pending list until the coefficients are derived again with the real loop delays.
