@@ -6,7 +6,7 @@ SIGNOFF_SIM := signoff sim signoff/adc.toml
 
 -include rtl/logic.mk
 
-.PHONY: all test modulator signoff recovery noise quantizer clean
+.PHONY: all test modulator signoff recovery tolerance noise quantizer clean
 
 # main job: the modulator at the typical corner, +0.25 FS
 all: modulator
@@ -15,19 +15,24 @@ modulator: logic-so
 	$(SIGNOFF_SIM) modulator_dc --corner tt --at dc_fs=0.25
 	@grep -h "^codes" build/signoff/adc.sim.modulator_dc/spec/modulator_dc/*/run.log | head -n 4
 
-test: logic-so signoff
+test: logic-so layout cells-rebuilt signoff
 
-signoff: logic-so
+signoff: logic-so layout cells-rebuilt
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	    echo "== pending items"; cat signoff/pending; \
 	done; exit $$status
 
-# railed integrators at the low-RC corner, both signs, zero input
+# railed integrators at the low-RC corner, the four sign combinations of x1 and x2, zero input
 recovery: logic-so
-	$(SIGNOFF_SIM) modulator_railed --corner ff_cold --at dc_fs=0 --at rail=1,-1
+	$(SIGNOFF_SIM) modulator_railed --corner ff_cold --at dc_fs=0 --at rail=1,-1 --at x2sign=1,-1
 	@grep -h "^codes" build/signoff/adc.sim.modulator_railed/spec/modulator_railed/*/run.log
+
+# solver tolerance: the DC run at tt and ff_cold with reltol 1e-4 instead of 2e-3
+tolerance: logic-so
+	$(SIGNOFF_SIM) modulator_dc --corner tt,ff_cold --at dc_fs=0.25 --at solver_reltol=1e-4
+	@grep -h "^reltol\|^mean_code\|^mean_error" build/signoff/adc.sim.modulator_dc/spec/modulator_dc/*/run.log
 
 # first integrator noise with its DAC, sinks and bias, every corner
 noise:
@@ -37,6 +42,18 @@ noise:
 quantizer:
 	$(SIGNOFF_SIM) comparator --corner tt --samples 10
 	$(SIGNOFF_SIM) quantizer --corner tt,ss_cold,ss_hot,ff_cold
+
+# the generated DAC cells written again, for signoff's rebuilt check
+.PHONY: cells-rebuilt
+cells-rebuilt:
+	python3 scripts/gen_dac_cells.py build/cells
+
+# main DAC array layout, drawn by Magic with the kit's device generators
+.PHONY: layout
+layout:
+	mkdir -p build/layout && rm -f build/layout/main_dac_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/main_dac_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/main_dac_array.gds || (cat build/layout/magic.log; exit 1)
 
 clean:
 	rm -rf build

@@ -1,53 +1,49 @@
 comparator: offset, decision time, kickback and supply current
 .param tclk=390.625n
 .param tq={tclk/4}
-.param tramp={16*tclk+tq}
-.param nramp=800
-.param vspan=40m
 .param vos=0
+.param vstep=2.5m
 
 * supply and clock
 vsup vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 1k
 
-* +-5 mV about vos, alternating for 16 cycles, then a 0.1 mV per cycle ramp about 0
-vdp dps 0 pwl(0 {0.6+vos/2+2.5m}
-+ {tq+1*tclk} {0.6+vos/2+2.5m} {tq+1*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+2*tclk} {0.6+vos/2-2.5m} {tq+2*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+3*tclk} {0.6+vos/2+2.5m} {tq+3*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+4*tclk} {0.6+vos/2-2.5m} {tq+4*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+5*tclk} {0.6+vos/2+2.5m} {tq+5*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+6*tclk} {0.6+vos/2-2.5m} {tq+6*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+7*tclk} {0.6+vos/2+2.5m} {tq+7*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+8*tclk} {0.6+vos/2-2.5m} {tq+8*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+9*tclk} {0.6+vos/2+2.5m} {tq+9*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+10*tclk} {0.6+vos/2-2.5m} {tq+10*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+11*tclk} {0.6+vos/2+2.5m} {tq+11*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+12*tclk} {0.6+vos/2-2.5m} {tq+12*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+13*tclk} {0.6+vos/2+2.5m} {tq+13*tclk+1n} {0.6+vos/2-2.5m}
-+ {tq+14*tclk} {0.6+vos/2-2.5m} {tq+14*tclk+1n} {0.6+vos/2+2.5m}
-+ {tq+15*tclk} {0.6+vos/2+2.5m} {tq+15*tclk+1n} {0.6+vos/2-2.5m}
-+ {tramp} {0.6+vos/2-2.5m}
-+ {tramp+1n} {0.6-vspan/2} {tramp+nramp*tclk} {0.6+vspan/2})
-vdn dns 0 pwl(0 {0.6-vos/2-2.5m}
-+ {tq+1*tclk} {0.6-vos/2-2.5m} {tq+1*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+2*tclk} {0.6-vos/2+2.5m} {tq+2*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+3*tclk} {0.6-vos/2-2.5m} {tq+3*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+4*tclk} {0.6-vos/2+2.5m} {tq+4*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+5*tclk} {0.6-vos/2-2.5m} {tq+5*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+6*tclk} {0.6-vos/2+2.5m} {tq+6*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+7*tclk} {0.6-vos/2-2.5m} {tq+7*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+8*tclk} {0.6-vos/2+2.5m} {tq+8*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+9*tclk} {0.6-vos/2-2.5m} {tq+9*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+10*tclk} {0.6-vos/2+2.5m} {tq+10*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+11*tclk} {0.6-vos/2-2.5m} {tq+11*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+12*tclk} {0.6-vos/2+2.5m} {tq+12*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+13*tclk} {0.6-vos/2-2.5m} {tq+13*tclk+1n} {0.6-vos/2+2.5m}
-+ {tq+14*tclk} {0.6-vos/2+2.5m} {tq+14*tclk+1n} {0.6-vos/2-2.5m}
-+ {tq+15*tclk} {0.6-vos/2-2.5m} {tq+15*tclk+1n} {0.6-vos/2+2.5m}
-+ {tramp} {0.6-vos/2+2.5m}
-+ {tramp+1n} {0.6+vspan/2} {tramp+nramp*tclk} {0.6-vspan/2})
+* +-5 mV about vos, alternating for 16 cycles; vstep = 0 leaves a DC input of vos
+vdp dps 0 pwl(0 {0.6+vos/2+vstep}
++ {tq+1*tclk} {0.6+vos/2+vstep} {tq+1*tclk+1n} {0.6+vos/2-vstep}
++ {tq+2*tclk} {0.6+vos/2-vstep} {tq+2*tclk+1n} {0.6+vos/2+vstep}
++ {tq+3*tclk} {0.6+vos/2+vstep} {tq+3*tclk+1n} {0.6+vos/2-vstep}
++ {tq+4*tclk} {0.6+vos/2-vstep} {tq+4*tclk+1n} {0.6+vos/2+vstep}
++ {tq+5*tclk} {0.6+vos/2+vstep} {tq+5*tclk+1n} {0.6+vos/2-vstep}
++ {tq+6*tclk} {0.6+vos/2-vstep} {tq+6*tclk+1n} {0.6+vos/2+vstep}
++ {tq+7*tclk} {0.6+vos/2+vstep} {tq+7*tclk+1n} {0.6+vos/2-vstep}
++ {tq+8*tclk} {0.6+vos/2-vstep} {tq+8*tclk+1n} {0.6+vos/2+vstep}
++ {tq+9*tclk} {0.6+vos/2+vstep} {tq+9*tclk+1n} {0.6+vos/2-vstep}
++ {tq+10*tclk} {0.6+vos/2-vstep} {tq+10*tclk+1n} {0.6+vos/2+vstep}
++ {tq+11*tclk} {0.6+vos/2+vstep} {tq+11*tclk+1n} {0.6+vos/2-vstep}
++ {tq+12*tclk} {0.6+vos/2-vstep} {tq+12*tclk+1n} {0.6+vos/2+vstep}
++ {tq+13*tclk} {0.6+vos/2+vstep} {tq+13*tclk+1n} {0.6+vos/2-vstep}
++ {tq+14*tclk} {0.6+vos/2-vstep} {tq+14*tclk+1n} {0.6+vos/2+vstep}
++ {tq+15*tclk} {0.6+vos/2+vstep} {tq+15*tclk+1n} {0.6+vos/2-vstep}
++ {16*tclk} {0.6+vos/2-vstep})
+vdn dns 0 pwl(0 {0.6-vos/2-vstep}
++ {tq+1*tclk} {0.6-vos/2-vstep} {tq+1*tclk+1n} {0.6-vos/2+vstep}
++ {tq+2*tclk} {0.6-vos/2+vstep} {tq+2*tclk+1n} {0.6-vos/2-vstep}
++ {tq+3*tclk} {0.6-vos/2-vstep} {tq+3*tclk+1n} {0.6-vos/2+vstep}
++ {tq+4*tclk} {0.6-vos/2+vstep} {tq+4*tclk+1n} {0.6-vos/2-vstep}
++ {tq+5*tclk} {0.6-vos/2-vstep} {tq+5*tclk+1n} {0.6-vos/2+vstep}
++ {tq+6*tclk} {0.6-vos/2+vstep} {tq+6*tclk+1n} {0.6-vos/2-vstep}
++ {tq+7*tclk} {0.6-vos/2-vstep} {tq+7*tclk+1n} {0.6-vos/2+vstep}
++ {tq+8*tclk} {0.6-vos/2+vstep} {tq+8*tclk+1n} {0.6-vos/2-vstep}
++ {tq+9*tclk} {0.6-vos/2-vstep} {tq+9*tclk+1n} {0.6-vos/2+vstep}
++ {tq+10*tclk} {0.6-vos/2+vstep} {tq+10*tclk+1n} {0.6-vos/2-vstep}
++ {tq+11*tclk} {0.6-vos/2-vstep} {tq+11*tclk+1n} {0.6-vos/2+vstep}
++ {tq+12*tclk} {0.6-vos/2+vstep} {tq+12*tclk+1n} {0.6-vos/2-vstep}
++ {tq+13*tclk} {0.6-vos/2-vstep} {tq+13*tclk+1n} {0.6-vos/2+vstep}
++ {tq+14*tclk} {0.6-vos/2+vstep} {tq+14*tclk+1n} {0.6-vos/2-vstep}
++ {tq+15*tclk} {0.6-vos/2-vstep} {tq+15*tclk+1n} {0.6-vos/2+vstep}
++ {16*tclk} {0.6-vos/2+vstep})
 vref refs 0 0.6
 
 * 30k source resistance on every input
@@ -64,33 +60,51 @@ xdut inp inn refp refn clk outp outn vdd 0 comparator
 set num_threads=1
 option klu
 option method=gear reltol=1e-5
-let fail = 0
-
-* offset from the first high decision on the ramp
-tran 0.2n 330u 0 0.5n
 let tclk = 390.625e-9
-let tramp = 16*tclk + tclk/4
-let hv = v(vdd)[0]/2
-let vd = v(inp) - v(inn)
-let tsw = 0
-let vsw = 1
-meas tran tsw when v(outp)=$&hv rise=1 from=$&tramp
-let kedge = floor((tsw - tclk/2)/tclk)
-let tedge = kedge*tclk + tclk/2 - 0.5e-9
-meas tran vsw find vd at=$&tedge
-let vos = vsw - 0.05e-3
-if tsw <= tramp
-  let vos = 0
-  let fail = 1
+
+* Offset by bisection over a DC input, ten steps of four clocks over +-50 mV. Each
+* step decides from the fourth clock. The options are set again after every reset,
+* because reset drops them.
+let lo = -50e-3
+let hi = 50e-3
+let step = 0
+while step < 10
+  let mid = (lo + hi)/2
+  set midv = "$&mid"
+  alterparam vstep = 0
+  alterparam vos = $midv
+  reset
+  option klu
+  option method=gear reltol=1e-5
+  tran 0.2n 1.5625u 0 0.5n
+  let hv = v(vdd)[0]/2
+  let last = 0
+  let before = 0
+  let tend = 4*tclk - 1e-9
+  meas tran last find v(outp) at=$&tend
+  let tend = 3*tclk - 1e-9
+  meas tran before find v(outp) at=$&tend
+  if last > hv
+    let hi = mid
+  else
+    let lo = mid
+  end
+  if abs(last - before) > hv
+    echo "step $&step: the last two decisions differ at $&mid V"
+  end
+  let step = step + 1
 end
+let vos = (lo + hi)/2
 let offset_mv = vos*1e3
-if fail > 0
+if abs(vos) > 49e-3
+  echo "offset outside +-50 mV"
   let offset_mv = 999
 end
 set offset = "$&offset_mv"
 set vosv = "$&vos"
 
 * the rest at +-5 mV about this sample's own offset, options again after reset
+alterparam vstep = 2.5m
 alterparam vos = $vosv
 reset
 option klu

@@ -3,8 +3,12 @@ modulator_dc: whole modulator on transistors, mean of 128 codes at a DC input
 
 * start near steady operation: the mean integrator states for a DC input u = 2 dc_fs are
 * x1 = kf2 u and x2 = (1 + k0 - c1 kf2) u / c2, at 0.3 V differential per unit
-.ic v(xdut.x1p)={0.6+0.6*dc_fs} v(xdut.x1n)={0.6-0.6*dc_fs} v(xdut.x2p)={0.6+0.171*dc_fs} v(xdut.x2n)={0.6-0.171*dc_fs}
+.ic v(xdut.x1p)={0.6+0.75*dc_fs} v(xdut.x1n)={0.6-0.75*dc_fs} v(xdut.x2p)={0.6+0.191*dc_fs} v(xdut.x2n)={0.6-0.191*dc_fs}
 .ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.vg2p)=0.6 v(xdut.vg2n)=0.6
+
+* solver tolerance, tightened by make tolerance
+.param solver_reltol=2e-3
+.csparam solver_reltol={solver_reltol}
 
 .control
 set num_threads=1
@@ -12,7 +16,8 @@ save v(code4) v(code3) v(code2) v(code1) v(code0) v(dvdd) v(fs) i(vsup) i(vdsup)
 * KLU and the default truncation tolerance for the bridges keep the run under 7 minutes;
 * XSPICE would otherwise cut trtol to 1 and double the time points
 option klu
-option reltol=2e-3 abstol=1e-11 vntol=1e-5
+set reltol_run = $&solver_reltol
+option reltol=$reltol_run abstol=1e-11 vntol=1e-5
 option xtrtol=7
 tran 10n 57.2u 0 40n
 
@@ -36,6 +41,7 @@ end
 let ideal = 14 + 28 * dc_fs_applied
 let error_pct = 100 * abs(mean_code - ideal) / 28
 let supply = -1e3 * (ivdd + idvdd)
+echo "reltol $reltol_run"
 echo "mean_code = $&mean_code"
 echo "ideal_code = $&ideal"
 echo "mean_error_pct = $&error_pct"

@@ -1,8 +1,11 @@
 modulator_railed: whole modulator from railed integrators, zero input, recovery and mean code
 .include "$ROOT/benches/modulator_fixture.spice"
 
-* both integrators railed, 1.2 V differential each, sign from the rail parameter
-.ic v(xdut.x1p)={0.6+0.6*rail} v(xdut.x1n)={0.6-0.6*rail} v(xdut.x2p)={0.6+0.6*rail} v(xdut.x2n)={0.6-0.6*rail}
+* both integrators railed, 1.2 V differential each, x1 with the sign of rail and x2 with
+* that of rail * x2sign
+.param x2sign=1
+.ic v(xdut.x1p)={0.6+0.6*rail} v(xdut.x1n)={0.6-0.6*rail}
+.ic v(xdut.x2p)={0.6+0.6*rail*x2sign} v(xdut.x2n)={0.6-0.6*rail*x2sign}
 .ic v(xdut.vgp)=0.6 v(xdut.vgn)=0.6 v(xdut.vg2p)=0.6 v(xdut.vg2n)=0.6
 
 .control

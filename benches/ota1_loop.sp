@@ -1,5 +1,6 @@
 ota1 loop: ota1 in the first integrator, loaded by int2 and the summing node
 .include "$ROOT/circuits/integrators.spice"
+.include "$ROOT/circuits/summer.spice"
 
 * supplies, the device under test on its own source
 vdut vdd_dut 0 {vdd}
@@ -20,6 +21,8 @@ rib1 ibias1 ib1 1k
 iib1 ib1 0 10u
 rib2 ibias2 ib2 1k
 iib2 ib2 0 5u
+rib3 ibias3 ib3 1k
+iib3 ib3 0 3u
 
 * modulator input at VCM
 vin vin_src 0 0.6
@@ -37,8 +40,7 @@ xdut gp gn x1p x1n vcm1 ibias1 vdd1 0 ota1
 * main DAC common-mode current and its resistor sinks
 idacp vdd2 vgp 6u
 idacn vdd2 vgn 6u
-xsinkp vgp 0 0 sky130_fd_pr__res_high_po_0p69 l=211.2
-xsinkn vgn 0 0 sky130_fd_pr__res_high_po_0p69 l=211.2
+xsink vgp vgn 0 main_dac_sink
 
 * The integrators have no DC path around C1 and C2, so the bench holds their
 * operating points. The resistors across C1 are open above a few hundred Hz.
@@ -55,20 +57,13 @@ lhold2n vg2n vcm 1m
 iocp 0 x1p dc 0 ac 0
 iocn 0 x1n dc 0 ac 0
 
-* second integrator as the load, with the fast DAC common mode and sinks
+* second integrator, summing node and fast DAC as the load
+* The fast DAC holds the reset code, four units on, so half a unit of differential
+* current goes into vg2 and the summing node. The inductors take it at vg2.
 xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias2 vdd2 0 int2
-ifdp vdd2 vg2p 1.5u
-ifdn vdd2 vg2n 1.5u
-xfsinkp vg2p 0 0 sky130_fd_pr__res_high_po_0p69 l=847
-xfsinkn vg2n 0 0 sky130_fd_pr__res_high_po_0p69 l=847
-
-* summing node: Ra1 85.7k, Ra2 73.5k, 124k to VCM
-xra1p x1p sp 0 sky130_fd_pr__res_high_po_0p69 l=180.57
-xra1n x1n sn 0 sky130_fd_pr__res_high_po_0p69 l=180.57
-xra2p x2p sp 0 sky130_fd_pr__res_high_po_0p69 l=154.70
-xra2n x2n sn 0 sky130_fd_pr__res_high_po_0p69 l=154.70
-xrzp sp vcm 0 sky130_fd_pr__res_high_po_0p69 l=261.77
-xrzn sn vcm 0 sky130_fd_pr__res_high_po_0p69 l=261.77
+xsum x1p x1n x2p x2n sp sn vcm 0 summer
+vselh selh 0 {vdd}
+xfast ibias3 selh selh selh selh 0 0 0 sp sn vg2p vg2n vdd2 0 fast_dac
 
 .control
 set num_threads=1
@@ -84,13 +79,12 @@ end
 let ib1 = iref*10/12
 let ib2 = iref*5/12
 let idac = iref/2
-let ifd = iref/8
+let ib3 = iref/4
 alter iib1 dc = $&ib1
 alter iib2 dc = $&ib2
+alter iib3 dc = $&ib3
 alter idacp dc = $&idac
 alter idacn dc = $&idac
-alter ifdp dc = $&ifd
-alter ifdn dc = $&ifd
 
 * operating point check
 op

@@ -1,5 +1,6 @@
 ota2 loop: ota2 in the second integrator, loaded by the summing node
 .include "$ROOT/circuits/integrators.spice"
+.include "$ROOT/circuits/summer.spice"
 
 * supplies, the device under test on its own source
 vdut vdd_dut 0 {vdd}
@@ -18,13 +19,23 @@ vref vref 0 0.6
 xrref vref 0 0 sky130_fd_pr__res_high_po_1p41 l=215.89
 rib2 ibias2 ib2 1k
 iib2 ib2 0 5u
+rib3 ibias3 ib3 1k
+iib3 ib3 0 3u
 
-* The first integrator's outputs are held at VCM by a stiff source. In the
+* The first integrator's outputs are held near VCM by a stiff source. In the
 * modulator its loop keeps x1 stiff, and here this also removes the positive DC
 * path from x2 through the summing node, x1 and R2 back to vg2.
+* The fast DAC's reset code puts half a unit of differential current into vg2,
+* which in the modulator x1 returns through R2. A servo with a time constant of
+* 1e9 s sets that x1 difference at DC only and is open in every AC run.
 vx1 x1_src 0 0.6
-rx1p x1_src x1p 10
-rx1n x1_src x1n 10
+ex1p x1ps x1_src x1d 0 0.5
+ex1n x1ns x1_src x1d 0 -0.5
+rx1p x1ps x1p 10
+rx1n x1ns x1n 10
+esv x1e 0 x2p x2n -100
+rsv x1e x1d 1g
+csv x1d 0 1
 
 * second integrator, amplifier pins reached through the loop probe
 xrc2 x1p x1n vg2p vg2n x2p x2n 0 int2_rc
@@ -34,11 +45,9 @@ itp 0 gp dc 0 ac 0
 itn 0 gn dc 0 ac 0
 xdut gp gn x2p x2n vcm2 ibias2 vdd1 0 ota2
 
-* fast DAC common mode into the second virtual ground, and its sinks
-ifdp vdd2 vg2p 1.5u
-ifdn vdd2 vg2n 1.5u
-xfsinkp vg2p 0 0 sky130_fd_pr__res_high_po_0p69 l=847
-xfsinkn vg2n 0 0 sky130_fd_pr__res_high_po_0p69 l=847
+* fast DAC at the reset code, four units on
+vselh selh 0 {vdd}
+xfast ibias3 selh selh selh selh 0 0 0 sp sn vg2p vg2n vdd2 0 fast_dac
 
 * The integrator has no DC path around C2, so the bench holds its operating
 * point with resistors that are open above 100 Hz and too weak to couple the
@@ -50,13 +59,8 @@ rhold2n x2p vg2n 1g
 iocp 0 x2p dc 0 ac 0
 iocn 0 x2n dc 0 ac 0
 
-* summing node: Ra1 85.7k, Ra2 73.5k, 124k to VCM
-xra1p x1p sp 0 sky130_fd_pr__res_high_po_0p69 l=180.57
-xra1n x1n sn 0 sky130_fd_pr__res_high_po_0p69 l=180.57
-xra2p x2p sp 0 sky130_fd_pr__res_high_po_0p69 l=154.70
-xra2n x2n sn 0 sky130_fd_pr__res_high_po_0p69 l=154.70
-xrzp sp vcm 0 sky130_fd_pr__res_high_po_0p69 l=261.77
-xrzn sn vcm 0 sky130_fd_pr__res_high_po_0p69 l=261.77
+* summing node
+xsum x1p x1n x2p x2n sp sn vcm 0 summer
 
 .control
 set num_threads=1
@@ -70,21 +74,21 @@ if iref < 8e-6 or iref > 17e-6
   quit 1
 end
 let ib2 = iref*5/12
-let ifd = iref/8
+let ib3 = iref/4
 alter iib2 dc = $&ib2
-alter ifdp dc = $&ifd
-alter ifdn dc = $&ifd
+alter iib3 dc = $&ib3
 
 * operating point check
 op
 let x1cm = (v(x1p)+v(x1n))/2
 let x2cm = (v(x2p)+v(x2n))/2
 let x2dm = v(x2p)-v(x2n)
+let x1dm = v(x1p)-v(x1n)
 let vgcm = (v(vg2p)+v(vg2n))/2
 let supply = -vdut#branch*1e6
 set supply_ua = "$&supply"
 let opbad = 0
-echo "op: x1cm = $&x1cm x2cm = $&x2cm x2dm = $&x2dm vg2cm = $&vgcm"
+echo "op: x1cm = $&x1cm x1dm = $&x1dm x2cm = $&x2cm x2dm = $&x2dm vg2cm = $&vgcm"
 if abs(x1cm-0.6) > 0.05 or abs(x2cm-0.6) > 0.05 or abs(x2dm) > 0.01 or abs(vgcm-0.6) > 0.05
   echo "operating point out of range"
   let opbad = 1

@@ -51,16 +51,20 @@ are initialised as well is not built yet. The episode also shows that a common-m
 the virtual grounds can cut off ota1's input pair for a few hundred nanoseconds. No run has
 shown it outside the start.
 
-**Railed limit cycle at ff_cold, still open.** From both integrators railed negative with
-zero input, one run at ff_cold settled into a cycle of codes 0 0 0 7 21 28 28 28 21 7 and never
-left it. Another run of the same netlist, in another folder, escaped after 20 clocks. The
-coefficients come from a study with ideal blocks. The real loop adds the comparator
-preamplifier's 6 to 10 ns, the summing node's 13 to 16 ns and the OTAs' finite bandwidth to the
-half clock of designed delay, which raises the noise transfer gain at the low-RC corner toward
-the value at which the plan's first coefficients locked up. The fix is to derive the
-coefficients again with those delays (in the model) and to check the railed starts on
-transistors at every corner. An overload detector that resets the integrators would be the
-fallback.
+**Railed limit cycle at ff_cold.** From both integrators railed negative with zero input, one
+run at ff_cold settled into a cycle of codes 0 0 0 7 21 28 28 28 21 7 and never left it, while
+another run of the same netlist escaped after 20 clocks. The first coefficients (c1 0.6, c2 0.7,
+k0 0.6, kf2 2.0) came from a study with ideal blocks. A railed loop has a low effective quantizer
+gain, and there the damping term (c1 + c2 kf2) - c2 D / RC, with D about two clocks of main-path
+delay, fell to zero at RC 0.70 with ideal blocks. The comparator preamplifier, the summing-node
+pole and the OTAs' finite bandwidth moved that boundary above the 0.73 of ff_cold. The summing
+network and the fast DAC's second-integrator branch were scaled to c1 0.5, c2 0.55, k0 0.6 and
+kf2 2.5 (Ra1 102.9k, Ra2 93.5k, Rz 100k, so the node stays at 30k, and 0.536 uA second-branch
+units with 4 x 80k sinks). On transistors (schematic, ``make recovery`` and ``signoff sim`` of
+``modulator_railed``, 2026-12-20) the loop now leaves the rails after 5 clocks at ff_cold from
+all four sign combinations of x1 and x2, and after 6 to 8 clocks at tt, ss_cold and ss_hot from
+both rails. The second integrator forgets its railed state within one clock, because x1 drives
+it at four units a clock, so the sign of x2 hardly changes the first codes.
 
 **Noise referred to half the input.** The first ``int1_noise`` drove INP from one source and
 INN from its negative, and referred the noise to the first source, which is half the

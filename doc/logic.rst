@@ -44,7 +44,7 @@ Register      Reset value                    Reason
 ``main_sel``  units 0 to 13 on               14 units from the pointer start
 pointer       14                             as if 14 units had just been taken from 0
 ``fast_sel``  ``7'b0001111``                 four units, the level just above zero
-``q1, q2``    4 and 4                        the count of that ``fast_sel`` value
+``q1, q2``    4 and 3                        a zero input's 4, 3, 4 history, so 14 is an FIR output
 ============= ============================== ===========================================
 
 Note that Verilator starts every register at zero. A reset that is low from time zero makes no

@@ -59,12 +59,13 @@ module adc_logic (
     assign pointer_next = pointer_sum >= 6'(Units) ? 5'(pointer_sum - 6'(Units)) : pointer_sum[4:0];
 
     // output registers
-    // Mid-scale: code 14 on units 0 to 13, so the pointer waits at 14. The fast DAC holds four
-    // units (therm[3:0], just above zero) and the history matches it, q1 = q2 = 4.
+    // Mid-scale: code 14 on units 0 to 13, so the pointer waits at 14. The history is the
+    // alternating 4, 3, 4 of a zero input, so code 14 = 4 + 2*3 + 4 is an FIR output and the
+    // next code is 14 or 15. The fast DAC holds the latest four units (therm[3:0]).
     always_ff @(negedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             q1       <= 3'd4;
-            q2       <= 3'd4;
+            q2       <= 3'd3;
             code     <= 5'd14;
             fast_sel <= 7'b000_1111;
             main_sel <= 28'h0003fff;

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Writes cells/main_dac_array.spice and cells/fast_dac.spice, whose units repeat."""
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,15 +30,10 @@ def main_dac_array():
     lines.append(pfet("cas", "d", "vbc", "c", 4, 1, "weak inversion, 0.1 V drop"))
     lines += [".ends main_dac_unit", ""]
     ports = " ".join(f"d{k}" for k in range(28))
-    lines += [f".subckt main_dac_array ib {ports} vdd vss", "", "* reference, 14 units wide"]
-    previous = "vdd"
-    for k in range(8):
-        node = "rc" if k == 7 else f"r{k + 1}"
-        lines.append(pfet(f"ref{k}", node, "vbp", previous, 112, 19, "6 uA, 14 units" if k == 0 else ""))
-        previous = node
-    lines.append(pfet("refcas", "vbp", "ib", "rc", 56, 1))
-    lines += ["xrlev vbp ib vss sky130_fd_pr__res_high_po_0p69 l=52  $ 25k, 0.15 V source Vds margin",
-              "cvbp vbp vss 0.2p  $ wire estimate", "cvbc ib vss 0.2p  $ wire estimate", "", "* units"]
+    lines += [f".subckt main_dac_array ib {ports} vdd vss", "",
+              "* reference, 14 units in parallel, 6 uA"]
+    lines += [f"xr{k} vbp vbp ib vdd main_dac_unit" for k in range(14)]
+    lines += ["xrlev vbp ib vss sky130_fd_pr__res_high_po_0p69 l=52  $ 25k, 0.15 V source Vds margin", "", "* units"]
     lines += [f"xu{k} d{k} vbp ib vdd main_dac_unit" for k in range(28)]
     lines += [".ends main_dac_array", ""]
     return "\n".join(lines)
@@ -54,9 +50,9 @@ def fast_dac():
              pfet("ssrc0", "sa", "vbp", "vdd", 2.33, 19, "7/6 of the integrator unit"),
              pfet("ssrc1", "sc", "vbp", "sa", 2.33, 19), pfet("scas", "sd", "vbc", "sc", 4.67, 1),
              pfet("sswn", "sn", "selb", "sd", 2, 0.35, "sel high subtracts"), pfet("sswp", "sp", "seld", "sd", 2, 0.35),
-             "", "* second-integrator branch, 0.4286 uA",
-             pfet("isrc0", "ia", "vbp", "vdd", 2, 19, "76 um2, 0.4% sigma"), pfet("isrc1", "ic", "vbp", "ia", 2, 19),
-             pfet("icas", "id", "vbc", "ic", 4, 1), pfet("iswn", "vg2n", "selb", "id", 2, 0.35),
+             "", "* second-integrator branch, 0.5357 uA",
+             pfet("isrc0", "ia", "vbp", "vdd", 2.5, 19, "kf2 2.5, 95 um2, 0.35% sigma"), pfet("isrc1", "ic", "vbp", "ia", 2.5, 19),
+             pfet("icas", "id", "vbc", "ic", 5, 1), pfet("iswn", "vg2n", "selb", "id", 2, 0.35),
              pfet("iswp", "vg2p", "seld", "id", 2, 0.35),
              ".ends fast_dac_unit", "",
              ".subckt fast_dac ib sel0 sel1 sel2 sel3 sel4 sel5 sel6 sp sn vg2p vg2n vdd vss", "",
@@ -65,13 +61,13 @@ def fast_dac():
              pfet("refcas", "vbp", "ib", "rc", 28, 1),
              "xrlev vbp ib vss sky130_fd_pr__res_high_po_0p69 l=105  $ 50k, 0.15 V source Vds margin",
              "cvbp vbp vss 0.1p  $ wire estimate", "cvbc ib vss 0.1p  $ wire estimate",
-             "", "* second-integrator common-mode return, 1.5 uA a side"]
+             "", "* second-integrator common-mode return, 1.875 uA a side"]
     for side in "pn":
         previous = f"vg2{side}"
         for k in range(4):
             node = "vss" if k == 3 else f"k{side}{k}"
-            lines.append(f"xrk{side}{k} {previous} {node} vss sky130_fd_pr__res_high_po_0p69 l=211.2"
-                         + ("  $ 4 x 100k" if k == 0 else ""))
+            lines.append(f"xrk{side}{k} {previous} {node} vss sky130_fd_pr__res_high_po_0p69 l=168.7"
+                         + ("  $ 4 x 80k" if k == 0 else ""))
             previous = node
     lines += ["", "* units"]
     lines += [f"xu{k} sel{k} sp sn vg2p vg2n vbp ib vdd vss fast_dac_unit" for k in range(7)]
@@ -80,5 +76,8 @@ def fast_dac():
 
 
 if __name__ == "__main__":
-    (ROOT / "cells/main_dac_array.spice").write_text(main_dac_array())
-    (ROOT / "cells/fast_dac.spice").write_text(fast_dac())
+    # an output folder other than cells/ lets signoff compare the committed cells with a fresh run
+    out = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "cells")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "main_dac_array.spice").write_text(main_dac_array())
+    (out / "fast_dac.spice").write_text(fast_dac())

@@ -152,14 +152,14 @@ Final runs through ``signoff sim`` at the four corners (schematic, no mismatch):
 ============ ======= ============================================================
 Bench        Corner  Figures
 ============ ======= ============================================================
-comparator   tt      offset_mv -0.03, decision_ns 5.46, kickback_mv 1.31, supply_ua 4.23
-comparator   ss_cold offset_mv -0.03, decision_ns 10.01, kickback_mv 0.52, supply_ua 2.89
-comparator   ss_hot  offset_mv -0.03, decision_ns 7.52, kickback_mv 0.62, supply_ua 3.18
-comparator   ff_cold offset_mv -0.03, decision_ns 3.49, kickback_mv 1.41, supply_ua 5.72
-quantizer    tt      threshold_error_mv 0.28, summing_pole_ns 14.50
+comparator   tt      offset_mv -0.03, decision_ns 1.85, kickback_mv 1.44, supply_ua 4.24
+comparator   ss_cold offset_mv -0.03, decision_ns 3.24, kickback_mv 0.85, supply_ua 2.92
+comparator   ss_hot  offset_mv -0.03, decision_ns 2.88, kickback_mv 0.99, supply_ua 3.21
+comparator   ff_cold offset_mv -0.03, decision_ns 1.21, kickback_mv 2.16, supply_ua 5.69
+quantizer    tt      threshold_error_mv 0.22, summing_pole_ns 14.50
 quantizer    ss_cold threshold_error_mv 0.23, summing_pole_ns 14.61
-quantizer    ss_hot  threshold_error_mv 0.35, summing_pole_ns 15.83
-quantizer    ff_cold threshold_error_mv 0.22, summing_pole_ns 13.15
+quantizer    ss_hot  threshold_error_mv 0.22, summing_pole_ns 15.83
+quantizer    ff_cold threshold_error_mv 0.37, summing_pole_ns 13.15
 bias_loop    tt      pm_deg 72.66, iref_ua 11.98
 bias_loop    ss_cold pm_deg 74.25, iref_ua 10.75
 bias_loop    ss_hot  pm_deg 75.87, iref_ua 10.36

@@ -22,10 +22,10 @@ struct Reference {
     uint32_t fast = 0;
     uint32_t main = 0;
 
-    // mid-scale: 14 units from unit 0, history at four ones
+    // mid-scale: 14 units from unit 0, history 4 then 3
     void clear_core() {
         q1 = 4;
-        q2 = 4;
+        q2 = 3;
         code = 14;
         fast = 0x0f;
         main = 0;

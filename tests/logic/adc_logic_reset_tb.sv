@@ -79,7 +79,7 @@ module adc_logic_reset_tb;
 
         // run
         q1 = 4;
-        q2 = 4;
+        q2 = 3;
         pointer = 14;
         foreach (pattern[n]) begin
             falling_edge(pattern[n]);
