@@ -29,6 +29,12 @@ recovery: logic-so
 	$(SIGNOFF_SIM) modulator_railed --corner ff_cold --at dc_fs=0 --at rail=1,-1 --at x2sign=1,-1
 	@grep -h "^codes" build/signoff/adc.sim.modulator_railed/spec/modulator_railed/*/run.log
 
+# power-up: supplies ramped over 10 us, reset released 25 us after the start, at the slow and fast corners
+.PHONY: powerup
+powerup: logic-so
+	$(SIGNOFF_SIM) modulator_powerup --corner ss_cold,ff_cold --at dc_fs=0,0.25 -j 2
+	@grep -H "^codes\|^mean_error_pct\|^rail_clocks\|^ota1_pair_min" build/signoff/adc.sim.modulator_powerup/spec/modulator_powerup/*/run.log
+
 # solver tolerance: the DC run at tt and ff_cold with reltol 1e-4 instead of 2e-3
 tolerance: logic-so
 	$(SIGNOFF_SIM) modulator_dc --corner tt,ff_cold --at dc_fs=0.25 --at solver_reltol=1e-4
@@ -42,6 +48,21 @@ noise:
 quantizer:
 	$(SIGNOFF_SIM) comparator --corner tt --samples 10
 	$(SIGNOFF_SIM) quantizer --corner tt,ss_cold,ss_hot,ff_cold
+
+# offsets and one modulator DC run over fixed-seed mismatch samples, typical corner
+.PHONY: mismatch
+mismatch: logic-so
+	$(SIGNOFF_SIM) comparator ota1_offset --corner tt --samples 10 -j 2 --out build/mismatch/offsets
+	$(SIGNOFF_SIM) modulator_dc --corner tt --samples 2 --at dc_fs=0.25 -j 2 --out build/mismatch/modulator
+	@grep -H "^mean_error_pct" build/mismatch/modulator/spec/modulator_dc/*/run.log
+
+# block benches at the crossings of benches/crossed_corners.toml, outside CI
+CROSSED := ss_lowrc,ff_hot,sf_hot,sf_cold,fs_hot,fs_cold,tt_highrc,tt_lowrc
+CROSSED_BENCHES := ota1_loop ota2_loop comparator quantizer int1_noise bias_loop bias_startup dac_mismatch
+.PHONY: crossed
+crossed:
+	@signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 --out build/crossed; \
+	    status=$$?; python3 scripts/crossed_table.py build/crossed/spec/values.csv; exit $$status
 
 # the generated DAC cells written again, for signoff's rebuilt check
 .PHONY: cells-rebuilt

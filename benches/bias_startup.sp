@@ -4,7 +4,9 @@ rsup vsups vdd 1
 vcms vcms 0 0.6
 rcm vcms vcm 1k
 
-xdut vcm ib1 ib2 ibd ibf vdd 0 bias_gen
+* bias_gen on its own supply branch, for its current
+vbias vdd vddb 0
+xdut vcm ib1 ib2 ibd ibf vddb 0 bias_gen
 
 * main DAC, 14 units a side through their switches, virtual grounds held at vcm
 xarray ibd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 vdd 0 main_dac_array
@@ -62,7 +64,7 @@ rf2n o2p a2n 200k
 cf2p o2n a2p 2p
 cf2n o2p a2n 2p
 
-.save v(vdd) v(xdut.x) i(vsup) i(vvgp) i(vvgn) i(vsp) i(vsn) i(vvg2p) i(vvg2n)
+.save v(vdd) v(xdut.x) i(vsup) i(vbias) i(vvgp) i(vvgn) i(vsp) i(vsn) i(vvg2p) i(vvg2n)
 .save @r.xdut.xrref.x0.rbody[i] @r.xfast.xrkp0.x0.rbody[i] @r.xfast.xrkn0.x0.rbody[i]
 
 .control
@@ -93,10 +95,10 @@ let tlast = 1
 meas tran tlast when err=0.01 cross=last
 let settle_fast_us = (tlast - tramp) * 1e6
 
+let settle_ref_us = max(settle_ref_us, 0)
+let settle_main_us = max(settle_main_us, 0)
+let settle_fast_us = max(settle_fast_us, 0)
 let settle_us = max(max(settle_ref_us, settle_main_us), settle_fast_us)
-if settle_us < 0
-  let settle_us = 0
-end
 if (iref_end < 1e-6) | (imain_end < 1e-6) | (ifast_end < 1e-6)
   let settle_us = 999
 end
@@ -115,11 +117,16 @@ let main_fs_20us_pct = 100 * (imain20 / imain_end - 1)
 let isup = 0
 meas tran isup avg i(vsup) from=140u to=150u
 let isup_ua = -isup * 1e6
+let ibias = 0
+meas tran ibias avg i(vbias) from=140u to=150u
+let bias_own_ua = ibias * 1e6
 let iref_ua = iref_end * 1e6
 let main_fs_ua = imain_end * 1e6
 let fast_fs_ua = ifast_end * 1e6
 echo "supply current with the loads $&isup_ua uA"
-echo "settling after the ramp: reference $&settle_ref_us us, main DAC $&settle_main_us us, fast DAC $&settle_fast_us us"
+echo "ref_settle_us = $&settle_ref_us"
+echo "main_settle_us = $&settle_main_us"
+echo "fast_settle_us = $&settle_fast_us"
 echo "settle_us = $&settle_us"
 echo "iref_ua = $&iref_ua"
 echo "main_fs_ua = $&main_fs_ua"
@@ -127,5 +134,6 @@ echo "main_fs_err_pct = $&main_fs_err_pct"
 echo "main_fs_20us_pct = $&main_fs_20us_pct"
 echo "fast_fs_ua = $&fast_fs_ua"
 echo "fast_ratio = $&fast_ratio"
+echo "bias_own_ua = $&bias_own_ua"
 .endc
 .end

@@ -31,7 +31,8 @@ rinn inn_s inn 100
 * the fourth (3 Ts + 2 ns).
 vclk_src clk_s 0 pulse({dvdd} 0 2n 1n 1n {ts/2-1n} {ts})
 rclk clk_s clk 50
-vrst_src rst_s 0 pwl(0 0 {0.2*ts} 0 {0.2*ts+1n} {dvdd})
+.param reset_release={0.2*ts}
+vrst_src rst_s 0 pwl(0 0 {reset_release} 0 {reset_release+1n} {dvdd})
 rrst rst_s rst_n 50
 
 * the requested input as a node, for the measurement

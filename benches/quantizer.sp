@@ -2,7 +2,7 @@ quantizer with summing network: thresholds and summing-node pole
 .include "$ROOT/circuits/summer.spice"
 .include "$ROOT/circuits/quantizer.spice"
 .param tclk=390.625n
-.param g=0.7577
+.param g=0.6125
 .param vstep={20m/g}
 .param tstep1={4*tclk+tclk/4}
 .param tstep2={8*tclk+3*tclk/4}
@@ -65,7 +65,7 @@ xrrep rep 0 0 sky130_fd_pr__res_high_po_0p69 l=727.2
 xsum x1p x1n x2p x2n sp sn vcm 0 summer
 xq sp sn vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
 
-.save i(vrep) v(vdd) v(sp) v(sn) v(vrefp) v(vrefn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.save i(vrep) v(vdd) v(x1p) v(x1n) v(sp) v(sn) v(vrefp) v(vrefn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 
 .control
 set num_threads=1
@@ -74,9 +74,18 @@ option method=gear reltol=1e-4
 op
 let icm = -i(vrep)
 set icms = "$&icm"
+
+* The summer's gain g is measured here, so the input steps follow any change
+* of its resistors. Reset drops the options and the altered currents.
+let gain = (v(sp) - v(sn))/(v(x1p) - v(x1n))
+set gains = "$&gain"
+echo "common-mode current $icms A a side, summing gain $gains"
+alterparam g = $gains
+reset
+option klu
+option method=gear reltol=1e-4
 alter ifp dc = $icms
 alter ifn dc = $icms
-echo "common-mode current $icms A a side"
 tran 0.2n 98u 0 1n
 let tclk = 390.625e-9
 let tstep1 = 4*tclk + tclk/4

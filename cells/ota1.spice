@@ -13,8 +13,11 @@ xmt0 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 xmtc tail cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, 480 um2 for flicker, gm/Id 16
-xm1p n1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=3 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xm1n n1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=3 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* The pair's well is tied to vdd, not to the tail. Its body effect lifts the
+* tail most where the low-Vt threshold is lowest (0.14 V at fs_hot), so the pair
+* keeps its Vds while the first-stage output sits at the second stage's gate.
+xm1p n1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=3 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xm1n n1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=3 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * The loads carry 5 uA through 80 um of channel (four 20 um devices, the
 * model limit). Low gm/Id (about 8) and 1040 um2 keep their flicker noise

@@ -12,9 +12,9 @@ xmt0 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 * tail, CMFB unit
 xmtc tail cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, 0.2 pF a side against C2 of 1.95 pF
-xm1p n1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm1n n1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input pair, 0.17 pF a side against C2 of 1.95 pF, well on vdd as in ota1
+xm1p n1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1n n1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * first-stage loads, 2.5 uA, ota1's current density
 xm3pa n1p nb s3pa vss sky130_fd_pr__nfet_01v8 w=6.5 l=20 ad=1.89 as=1.89 pd=13.58 ps=13.58

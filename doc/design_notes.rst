@@ -110,6 +110,19 @@ Integrator amplifiers
   CM loop with a right-half-plane pole (phase -180 deg at DC). We drive x1 from a stiff source
   and keep 1 GOhm across C2.
 
+- **Gain of 57 dB at the fs_hot crossing.** With the input pairs' wells on the tail, the
+  low-Vt PMOS threshold falls to 0.22 V at fs_hot (fs, 1.62 V, 70 C), so the pair's source sat
+  only 0.26 V above the 0.6 V input while its drains sat at the second stage's gate (0.69 V).
+  The pair ran near triode with 0.16 V of Vds, its output conductance rose to 3.4 uS against
+  0.2 uS for the load, and the DC gain fell to 57.2 dB (ota1) and 57.4 dB (ota2). A low-Vt
+  second stage fixed the gain but cost common-mode gain at ff_hot (47.6 dB), and a longer
+  80/6 pair cost differential margin (42 to 49 deg). The wells went to ``vdd`` instead. The
+  body effect lifts the tail by 0.14 V where it sits lowest, and the gain at fs_hot is now
+  71.0 dB (ota1) and 67.6 dB (ota2), with margins 0.5 to 7 deg higher everywhere.
+- **ota2 loop bench railed by the fast DAC's reset code.** Seven fast DAC units cannot be
+  balanced, so half a unit of current ran through the bench's 1 GOhm hold and railed x2. A DC
+  servo on x1, open in every AC run, now returns that current through R2, as the loop does.
+
 Quantizer, summing node and bias
 --------------------------------
 
@@ -157,6 +170,10 @@ Quantizer, summing node and bias
 - **Bench loads.** Standard PMOS diodes sat 1.17 V below ``vdd``. The bench loads are low-Vt
   diodes, as in the amplifiers.
 
+- **Quantizer bench broken by the new coefficients.** The bench had the old summing gain
+  (0.7577) written in, so after the summer changed no threshold was found at any corner and
+  the error read 1000 mV. The bench now measures the gain (0.6125) from an operating point.
+
 Logic
 -----
 
@@ -193,3 +210,20 @@ the kit's binned library. The current estimate uses OpenSTA with simulated activ
 **Set flops on the falling edge.** The library has no falling-edge flop with an asynchronous
 set, so synthesis used ``dfstp_1`` with a clock inverter for each of the 26 bits that reset to
 one. The tree has 32 clock nets and the flow is clean, so this was left as it is.
+
+Main DAC array layout
+---------------------
+
+- **Magic run that never ended.** Interactive DRC ran over about 500 placed instances, and the
+  batch run was killed after 15 minutes. The script turns DRC off, and signoff runs the full
+  rules on the result.
+- **Magic hung on ``port make``.** In batch mode the port command stalled. The ports are plain
+  labels on metal, which the GDS carries as text and LVS matches.
+- **Top cell named after its path.** ``save`` with a path renamed the cell to
+  ``build/layout/main_dac_array``. The script now writes only the GDS.
+- **Contact rules at the cascode.** The cascode first shared the last source's contact. It is
+  narrower and lifted by 2 um, so its cut array was out of step with the source's and its poly
+  end faced the wider diffusion (licon.2, ct.1_b, ct.2, poly.4). The cascode now has its own
+  diffusion 0.3 um away, joined by a metal1 bridge.
+- **li.5 at the tap strips.** The local interconnect ended flush with the contacts. It now
+  extends 0.1 um past the contact at each end and 0.08 um on each side.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the
 specification and the plan. A second reading of the plan added two cases
-(R1 and R2). Each row gives the failing case, its severity, what was done and
+(R1 and R2), and the review of the first cut on transistors added R3 to R7
+and the smaller findings S4 to S7. Each row gives the failing case, its severity, what was done and
 the run that covers it. A finding whose part is not built yet says so, and its
 part stands on ``signoff/pending``.
 
@@ -71,9 +72,8 @@ part stands on ``signoff/pending``.
        (c1 = 0.6, c2 = 0.7, k0 = 0.6, kf2 = 2.0), built into the summing and
        fast DAC currents.
      - ``make recovery``: the modulator on transistors at ff_cold from railed
-       integrators with zero input. The loop still has a railed limit cycle
-       at ff_cold, which one run of the negative rail entered and never left
-       (``signoff/pending``). R1 covers every corner.
+       integrators with zero input. These coefficients still locked at
+       ff_cold on transistors, which R3 fixes.
    * - 7
      - The supply figure mixed the flow's power report with the DC bench.
      - moderate
@@ -124,3 +124,67 @@ part stands on ``signoff/pending``.
        clock source must keep its accumulated jitter within that figure over
        the band's longest period.
      - Model's jitter input (not built yet).
+   * - R3
+     - The loop locked into a railed cycle (codes 0 0 0 7 21 28 28 28 21 7)
+       at ff_cold from railed integrators. At low effective quantizer gain
+       the damping falls to zero near RC 0.70 with ideal blocks, and the real
+       delays move that boundary above 0.73.
+     - serious
+     - Coefficients c1 0.5, c2 0.55, k0 0.6, kf2 2.5: Ra1 102.9k, Ra2 93.5k,
+       Rz 100k (node still 30k), second fast DAC branch 0.536 uA a unit.
+     - Rows ``railed_recovery`` and ``railed_mean`` at every corner and both
+       rails, and ``make recovery`` from the four sign combinations at
+       ff_cold (5 clocks each, README).
+   * - R4
+     - The main DAC's full scale settled 55 to 76 us after power-up, because
+       its 0.4 nF gate hung on the 6 uA reference, and the bias benches
+       loaded ``ib_dac`` with one small diode.
+     - serious
+     - POWERUP_FIX
+     - Rows ``bias_startup`` and ``bias_pm`` with the real arrays and OTA
+       diodes as loads, every corner, and ``make powerup`` (README).
+   * - R5
+     - The first integrator's input common mode has no active control, and a
+       common-mode step can starve ota1's low-Vt pair.
+     - moderate
+     - R5_FIX
+     - ``make powerup`` at ss_cold and ff_cold (README), and the railed rows.
+   * - R6
+     - CI time on a 2-core machine.
+     - moderate
+     - The agreement is judged inside ``modulator_dc`` (later, by its post
+       script), the planted faults aim at short benches, and the comparator
+       offset is found by bisection in a short run.
+     - README CI table (CPU-minutes by bench, total within 120).
+   * - R7
+     - reltol = 2e-3 could move the DC mean by a fifth of the 1 % agreement
+       limit.
+     - moderate
+     - TOLERANCE_FIX
+     - ``make tolerance`` (README).
+   * - S4
+     - The logic's reset state (code 14 with q1 = q2 = 4) was not a state of
+       the FIR, so the first code after reset stepped by 2.
+     - minor
+     - Reset history q1 = 4, q2 = 3, an FIR output of 14 for the alternating
+       4, 3, 4 of a zero input.
+     - ``logic`` bench (reference model and Icarus reset test, both with the
+       new reset state).
+   * - S5
+     - The main DAC switch comment said triode; it drops 55 mV at ss_cold in
+       moderate inversion.
+     - minor
+     - Comment corrected. The unit current stays flat up to a virtual ground
+       of 1.0 V at ss_cold.
+     - ``dac_mismatch`` and the DC rows.
+   * - S6
+     - ``ota1_loop`` copied the summing network's values.
+     - minor
+     - Both OTA loop benches include ``circuits/summer.spice`` and the real
+       ``fast_dac`` cell.
+     - ``ota1_loop`` and ``ota2_loop`` rows.
+   * - S7
+     - d_cosim reports a few time reversals of about 50 ps a run.
+     - minor
+     - None needed at 2.56 MHz.
+     - Every modulator run's log.

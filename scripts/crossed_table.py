@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints the crossed-corner figures of a signoff sim run as an RST table, one row a line and one column a corner."""
+"""Prints the crossed-corner figures of signoff sim runs as an RST table, one row a line and one column a corner."""
 import csv
 import sys
 import tomllib
@@ -22,16 +22,17 @@ def missed(row, value):
 
 
 def main():
-    values_path = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/crossed/spec/values.csv"
+    values_paths = [Path(arg) for arg in sys.argv[1:]] or [ROOT / "build/crossed/spec/values.csv"]
     config = tomllib.loads((ROOT / "benches/crossed_corners.toml").read_text())
     corners = [corner["name"] for corner in config["corner"]]
 
-    # figures by row and corner; a sampled row reports its statistic at the corner
+    # figures by row and corner, where a later file wins and a sampled row gives its statistic
     figures = {}
-    with open(values_path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            corner = entry["where"].split(",")[0].strip()
-            figures[(entry["row"], corner)] = float(entry["value"])
+    for values_path in values_paths:
+        with open(values_path, newline="") as handle:
+            for entry in csv.DictReader(handle):
+                corner = entry["where"].split(",")[0].strip()
+                figures[(entry["row"], corner)] = float(entry["value"])
 
     header = ["Row", "Unit", "Limit"] + corners
     lines = []

@@ -8,9 +8,9 @@ with tap (k) minus tap (6 - k), so its threshold is -150 + 50 k mV. The circuit 
 estimates of 40 fF on ``sp`` and ``sn``, 10 fF on each tap and output and 50 fF on the
 buffered clock.
 
-The summing node is the plan's network in res_high_po 0.69 um: Ra1 = 85.7 kOhm, Ra2 =
-73.5 kOhm, Rz = 194 kOhm to ``vcm`` and Rs = 343 kOhm to ``vss`` on each side, 30 kOhm in
-parallel. Rs returns the fast DAC's 1.75 uA of common-mode current.
+The summing node is the plan's network in res_high_po 0.69 um: Ra1 = 102.9 kOhm, Ra2 =
+93.5 kOhm, Rz = 100 kOhm to ``vcm`` and Rs = 343 kOhm to ``vss`` on each side, 30 kOhm in
+parallel, for the weights c1 = 0.5 and c2 = 0.55. Rs returns the fast DAC's 1.75 uA of common-mode current.
 
 Comparator
 ----------
@@ -71,13 +71,18 @@ ss_hot, ff_cold), so the bench reads the margin 1.1 to 1.4 deg low.
 Testbenches
 -----------
 
-- ``benches/comparator.sp`` drives all four inputs through 30 kOhm. A ramp of 0.1 mV a cycle
-  over +-40 mV gives ``offset_mv`` from the first high decision. A second run then alternates
-  +-5 mV about that offset for 16 cycles. ``decision_ns`` runs from the 50 % point of ``clk``
-  to ``outp`` crossing mid-supply. ``kickback_mv`` is the largest deviation of any of the four
-  inputs from its value just before the edge, over a whole cycle. ``supply_ua`` is the mean
-  supply current over 14 cycles.
-- ``benches/quantizer.sp`` drives x1 and x2 through 200 Ohm as by the amplifiers. The fast
+- ``benches/comparator.sp`` drives all four inputs through 30 kOhm. ``offset_mv`` comes from a
+  bisection over a DC input between -50 and +50 mV. Each of its ten steps is a transient of four
+  clocks after ``alterparam`` and ``reset``, and takes the fourth decision, so the result lies
+  within 0.05 mV of the threshold. A last run then alternates +-5 mV about that offset for 16
+  cycles. A run takes about 15 s, against about 4 minutes for the 800-clock ramp it replaces,
+  and on four mismatch samples the two agreed within 0.03 mV. ``decision_ns`` runs from the
+  50 % point of ``clk`` to ``outp`` crossing mid-supply. ``kickback_mv`` is the largest
+  deviation of any of the four inputs from its value just before the edge, over a whole cycle.
+  ``supply_ua`` is the mean supply current over 14 cycles.
+- ``benches/quantizer.sp`` drives x1 and x2 through 200 Ohm as by the amplifiers. It takes the
+  summer's gain from x to y (0.6125 at tt) from an operating point and scales its input steps
+  by it, so its thresholds follow a change of the summing resistors. The fast
   DAC's common-mode current comes from current sources that the control section sets from a
   replica of Rs at 0.6 V, as the real DAC current follows the bias resistor. A 40 mV step of y
   during reset and one back during evaluation give ``summing_pole_ns`` (time to 63 %, the
@@ -152,14 +157,14 @@ Final runs through ``signoff sim`` at the four corners (schematic, no mismatch):
 ============ ======= ============================================================
 Bench        Corner  Figures
 ============ ======= ============================================================
-comparator   tt      offset_mv -0.03, decision_ns 1.85, kickback_mv 1.44, supply_ua 4.24
-comparator   ss_cold offset_mv -0.03, decision_ns 3.24, kickback_mv 0.85, supply_ua 2.92
-comparator   ss_hot  offset_mv -0.03, decision_ns 2.88, kickback_mv 0.99, supply_ua 3.21
-comparator   ff_cold offset_mv -0.03, decision_ns 1.21, kickback_mv 2.16, supply_ua 5.69
-quantizer    tt      threshold_error_mv 0.22, summing_pole_ns 14.50
-quantizer    ss_cold threshold_error_mv 0.23, summing_pole_ns 14.61
-quantizer    ss_hot  threshold_error_mv 0.22, summing_pole_ns 15.83
-quantizer    ff_cold threshold_error_mv 0.37, summing_pole_ns 13.15
+comparator   tt      offset_mv 0.05, decision_ns 1.85, kickback_mv 1.44, supply_ua 4.24
+comparator   ss_cold offset_mv 0.05, decision_ns 3.25, kickback_mv 0.85, supply_ua 2.92
+comparator   ss_hot  offset_mv 0.05, decision_ns 2.89, kickback_mv 0.99, supply_ua 3.21
+comparator   ff_cold offset_mv -0.05, decision_ns 1.21, kickback_mv 2.16, supply_ua 5.69
+quantizer    tt      threshold_error_mv 0.28, summing_pole_ns 14.36
+quantizer    ss_cold threshold_error_mv 0.23, summing_pole_ns 14.43
+quantizer    ss_hot  threshold_error_mv 0.24, summing_pole_ns 15.65
+quantizer    ff_cold threshold_error_mv 0.30, summing_pole_ns 13.05
 bias_loop    tt      pm_deg 72.66, iref_ua 11.98
 bias_loop    ss_cold pm_deg 74.25, iref_ua 10.75
 bias_loop    ss_hot  pm_deg 75.87, iref_ua 10.36
@@ -171,29 +176,34 @@ bias_startup ff_cold settle_us 0, iref_ua 14.13
 ============ ======= ============================================================
 
 A settling time of 0 means the reference current was already within 1 % of its final value
-when the ramp ended. The threshold error includes the 0.25 mV resolution of the ramp.
+when the ramp ended. The threshold error includes the 0.25 mV resolution of the ramp. The
+comparator and quantizer rows were run again on 2026-12-20 with the bisection and with the
+summer of c1 = 0.5 and c2 = 0.55. A nominal offset of +-0.05 mV is the bisection's resolution.
 
 Mismatch
 --------
 
-``signoff sim build/dev/quant.toml comparator --corner tt --samples 10`` on the final comparator:
+The row ``comparator_offset`` in ``signoff/adc.toml`` judges the sigma of ``offset_mv`` over
+10 fixed-seed samples at tt against the 10 mV budget. One run through ``make mismatch``
+(2026-12-20, schematic, about 15 s a sample):
 
 ================== =========================================================
 Figure             10 samples (tt)
 ================== =========================================================
-offset_mv          -2.23, 5.67, -3.93, -3.43, -8.43, -0.53, -3.23, -7.83,
-                   -11.03, -2.83 (samples 1 to 10)
-Offset spread      sigma 4.65 mV about a mean of -3.78 mV, rms 5.80 mV
-decision_ns        4.32 to 8.51 (at +-5 mV about each sample's offset)
-kickback_mv        0.73 to 1.38
-supply_ua          4.02 to 4.48
+offset_mv          1.90, 10.40, -6.01, -4.83, -2.88, 4.25, -3.76, -10.30,
+                   -12.06, -0.73 (samples 1 to 10)
+Offset spread      sigma 6.72 mV about a mean of -2.40 mV
+decision_ns        1.77 to 1.99 (at +-5 mV about each sample's offset)
+kickback_mv        1.31 to 1.52
+supply_ua          4.05 to 4.47
 ================== =========================================================
 
-The nominal offset is -0.03 mV, and an estimate from the device areas gives a sigma of about
-7 mV (6.3 mV from the four pair devices, 2 to 3 mV from the latch). The mean of -3.8 mV is
-probably the generator's: for seeds 1 to 12, the first mismatch draw of a test transistor came
-out on the same side of nominal 10 times. An earlier version (lvt latch pair, NOR SR latch)
-gave a sigma of 6.9 mV over 10 samples.
+The nominal offset is 0.05 mV, and an estimate from the device areas gives a sigma of about
+7 mV (6.3 mV from the four pair devices, 2 to 3 mV from the latch), which the run matches. The
+sigma of 4.65 mV recorded earlier does not repeat on the present cell. The 800-clock ramp,
+run on samples 1 to 4 of the present cell, gave the same offsets as the bisection within
+0.03 mV, so the difference lies in the version measured then and not in the method. An
+earlier version (lvt latch pair, NOR SR latch) gave 6.9 mV.
 
 Open points
 -----------
