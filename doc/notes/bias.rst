@@ -143,8 +143,8 @@ Corner   dc_fs   mean error     rail_clocks pair minimum,     virtual-ground CM 
 ======== ======= ============== =========== ================= ================== ========
 ss_cold  0       0.056          0           70 % / 100 %      0.82 / 0.60 V      8.9
 ss_cold  +0.25   0.299          13          71 % / 89 %       0.82 / 0.63 V      8.9
-ff_cold  0       0.014          6           100 % / 100 %     0.81 / 0.60 V      12.3
-ff_cold  +0.25   0.100          8           90 % / 90 %       0.78 / 0.63 V      12.3
+ff_cold  0       0.014          6           100 % / 100 %     0.83 / 0.60 V      12.3
+ff_cold  +0.25   0.097          8           90 % / 90 %       0.80 / 0.63 V      12.3
 ======== ======= ============== =========== ================= ================== ========
 
 The codes settle as after a railed start. During the reset the DAC stays at code 14, so at

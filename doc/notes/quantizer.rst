@@ -48,25 +48,8 @@ the loop delay.
 Bias generator
 --------------
 
-A low-Vt PMOS pair compares ``vcm`` with the top of a 50 kOhm res_high_po resistor of the same
-width and length as Rin (1.41 um by 215.89 um). It drives an NMOS common-source device into a
-low-Vt PMOS diode, whose two 6 uA units feed the resistor, so Iref = ``vcm`` / 50 kOhm. The
-amplifier's 1 uA tail is mirrored from the same diode. One more 6 uA unit feeds an NMOS diode
-(L = 8 um), and the outputs sink 10, 5, 6 and 3 uA. A 3.2 pF MIM capacitor on the amplifier
-output sets the dominant pole. The start-up device lifts that output while the NMOS diode
-carries no current. It is sensed through a stack of four 0.5/20 PMOS devices, which draw
-0.09 to 0.25 uA once the loop runs.
-
-The bench loads each output with a low-Vt diode, which sits 0.72 V to 0.85 V below ``vdd``.
-The outputs then sit 0.1 % to 2 % above the ideal ratio to Iref (for ``ib_dac``, 6.07 uA at
-Iref = 11.98 uA at tt), mostly from channel-length modulation between the diode at 0.66 V and
-the outputs near 1.05 V. The whole block draws 40 uA (ss_hot) to 55 uA (ff_cold), output
-currents included.
-
-The loop gain comes from an AC run on ``vcm``. The amplifier's other input is the resistor
-node, so x / vcm = T / (1 + T) and T follows without opening the loop. Hand runs on a copy of
-the cell with the loop broken by 1 GH and 1 F gave 73.8, 75.6, 76.8 and 70.5 deg (tt, ss_cold,
-ss_hot, ff_cold), so the bench reads the margin 1.1 to 1.4 deg low.
+The bias generator, its main DAC gate driver, its benches with their real loads and the
+power-up runs are described in ``bias.rst``.
 
 Testbenches
 -----------

@@ -23,11 +23,11 @@ divider), and an audio band.
           Rin 50k           C1 15.6p                R2 200k     C2 1.95p
  INP ──/\/\──┬──[ ota1 ]──┬── x1 ────/\/\──┬──[ ota2 ]──┬── x2
  INN         │ vgp/vgn    │                │ vg2p/vg2n  │
-             │            └── Ra1 85.7k ─┐ │            └── Ra2 73.5k ─┐
+             │            └── Ra1 102.9k ┐ │            └── Ra2 93.5k ─┐
    main DAC: 28 x 0.43 uA │              │ └── fast DAC, integrator    │
-   cascoded PMOS units,   │              │     branch (3.0 uA FS)      │
+   cascoded PMOS units,   │              │     branch (3.75 uA FS)     │
    DWA-selected, NRZ      │              └────────── sp/sn ────────────┘
-   + 100k sinks           │                     │  ▲  Rz 194k to VCM, 343k sinks
+   + 100k sinks           │                     │  ▲  Rz 100k to VCM, 343k sinks
              ▲                                  │  └── fast DAC, summing branch (3.5 uA FS)
              │                                  ▼
              │                   quantizer: 7 StrongARM comparators, ladder 6 x 25 mV
@@ -36,6 +36,15 @@ divider), and an audio band.
    code = q + 2 q[n-1] + q[n-2]  ◄──  adc_logic (SystemVerilog): ones count, FIR,
    main_sel[27:0], fast_sel[6:0]      data-weighted averaging, retiming on CLK fall
 ```
+
+The loop coefficients are c1 = 0.5 and c2 = 0.55 (summing weights of x1 and x2), k0 = 0.6
+(fast DAC at the summing node) and kf2 = 2.5 (fast DAC into the second integrator), with both
+integrator rates at one per clock. bias_gen makes every current from VCM across a 50 kOhm
+res_high_po, so the DAC full scale follows 0.6 V / Rin. It sets the main DAC's large common
+gate from a replica of seven DAC units, so the array's full scale settles within the 20 us
+that power-up allows (`doc/notes/bias.rst`). The main DAC array is drawn
+(`layout/main_dac_array.tcl`, `doc/notes/main_dac_array.rst`) and every modulator run uses its
+extracted netlist.
 
 ## Results
 
@@ -130,8 +139,13 @@ at /usr/local/bin/signoff). It judges what the project builds against the locked
 | Command | What it does |
 |---|---|
 | `make` | builds the logic for d_cosim and runs the whole modulator at the typical corner at +0.25 FS, printing its codes |
-| `make test` | builds everything, then `signoff run` on every configuration in `signoff/` (the CI command) |
-| `make recovery` | the modulator at ff_cold from railed integrators, both signs, zero input |
+| `make test` | builds everything (logic, layout, generated cells), then `signoff run` on every configuration in `signoff/` (the CI command) |
+| `make layout` | draws the main DAC array with Magic into `build/layout/main_dac_array.gds` |
+| `make recovery` | the modulator at ff_cold from railed integrators, the four sign combinations of x1 and x2, zero input |
+| `make powerup` | the modulator from a 10 us supply ramp, reset released after the bias settles, at ss_cold and ff_cold, zero input and +0.25 FS |
+| `make tolerance` | modulator_dc at tt and ff_cold, +0.25 FS, with reltol 1e-4 instead of 2e-3 |
+| `make mismatch` | the comparator and ota1 offsets over 10 mismatch samples at tt, and modulator_dc at tt and +0.25 FS with two samples |
+| `make crossed` | every block bench at the crossed corners of `benches/crossed_corners.toml`, outside CI, and the table of `doc/notes/crossed_corners.rst` |
 | `make quantizer` | comparator offset over ten mismatch samples, quantizer thresholds and summing-node pole |
 | `make noise` | the first integrator's noise run at the four corners |
 | `make logic-bench` | the logic's self-checking bench and reset test |
@@ -160,11 +174,13 @@ set. The whole `signoff run` took 22.6 minutes of wall time.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells, one hand-written SPICE subcircuit a file |
+| `cells/` | leaf cells, one hand-written SPICE subcircuit a file (the two DAC cells are written by `scripts/gen_dac_cells.py`) |
 | `circuits/` | parents: integrators, summing node, quantizer, modulator top |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, and the crossed-corner configuration |
+| `layout/` | the Magic script that draws the main DAC array, and the script of its PNG |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
 | `flow/` | the logic's OpenROAD flow set-up |
-| `scripts/` | the logic bench and flow bench commands, and the generator of the two DAC cells |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design notes, design review, block notes |
+| `scripts/` | the logic and flow bench commands, the DAC cell generator, the crossed-corner table |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | logic benches, planted faults (`tests/faults/`), the d_cosim smoke deck (`tests/cases/`) |
+| `doc/` | design notes, design review, block notes, the layout PNG |
