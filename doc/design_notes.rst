@@ -60,10 +60,11 @@ delay, fell to zero at RC 0.70 with ideal blocks. The comparator preamplifier, t
 pole and the OTAs' finite bandwidth moved that boundary above the 0.73 of ff_cold. The summing
 network and the fast DAC's second-integrator branch were scaled to c1 0.5, c2 0.55, k0 0.6 and
 kf2 2.5 (Ra1 102.9k, Ra2 93.5k, Rz 100k, so the node stays at 30k, and 0.536 uA second-branch
-units with 4 x 80k sinks). On transistors (schematic, ``make recovery`` and ``signoff sim`` of
-``modulator_railed``, 2026-12-20) the loop now leaves the rails after 5 clocks at ff_cold from
-all four sign combinations of x1 and x2, and after 6 to 8 clocks at tt, ss_cold and ss_hot from
-both rails. The second integrator forgets its railed state within one clock, because x1 drives
+units with 4 x 80k sinks). On transistors the loop now leaves the rails after 5 clocks at ff_cold from all four sign
+combinations of x1 and x2, and after 6 to 8 clocks at tt, ss_cold and ss_hot from both rails
+(``make recovery`` and ``signoff sim`` of ``modulator_railed``, 2026-12-20, before the OTA
+well and bias changes). With those changes and the extracted array it takes 5 to 9 clocks
+(README). The second integrator forgets its railed state within one clock, because x1 drives
 it at four units a clock, so the sign of x2 hardly changes the first codes.
 
 **Noise referred to half the input.** The first ``int1_noise`` drove INP from one source and
@@ -173,6 +174,32 @@ Quantizer, summing node and bias
 - **Quantizer bench broken by the new coefficients.** The bench had the old summing gain
   (0.7577) written in, so after the summer changed no threshold was found at any corner and
   the error read 1000 mV. The bench now measures the gain (0.6125) from an operating point.
+
+- **Bias benches with light loads.** One small diode on ``ib_dac`` hid the main DAC's 0.4 nF
+  of gate, so ``bias_startup`` read 0.44 us while the real full scale took 66 to 77 us to come
+  within 1 %. The bias benches now carry the main DAC array through its switches, the fast
+  DAC and both OTAs, and judge the slowest of the reference and the two full-scale currents.
+- **25 kOhm in front of the DAC gate.** Even an ideal source on ``ib_dac`` at the right value
+  settled in 22 us, because the array's gate is reached only through its own level-shift
+  resistor. The gate voltage is now set from a replica of seven DAC units, and a driver pulls
+  ``ib_dac`` until an estimate of the array gate, which looks through that resistor, matches
+  the replica. The full scale settles within 12.1 to 17.8 us.
+- **Slow diode replica.** A plain diode replica settles with the units' own time constant,
+  about 3.5 us. Its gate now has an amplifier that senses the replica current across 200 kOhm.
+- **Replica loop ringing.** Sensing through the level-shift resistor and a capacitor rang at
+  about 80 kHz. Sensing across 200 kOhm, with the 35 pF gate as the dominant pole, fixed it.
+- **Driver latch.** In triode the sink's gate copy overstates its current, the estimate stuck
+  above the replica and the driver latched with ``ib_dac`` at ground. The copied current is
+  limited to 6 uA.
+- **Mirror error in the estimate.** A limiter in one branch only and a fixed 3 uA source put
+  the gate 5 mV off, 2 % of full scale. Both branches have limiters and the fixed current is
+  0.75 uA.
+- **Margin lost to the driver.** The driver's tail gates on ``pg`` cut ``bias_pm`` to 53 deg
+  at ff_cold. They hang on their own diode ``pb`` now, and the margin is 69 deg.
+- **Driver offset.** A 4/8 input pair gave about 1 % of full scale sigma. It is 16/8 now.
+- **``.if`` in the fixture.** An ``.if`` block in the modulator fixture broke the kit's
+  resistor parameters ("Cannot compute substitute"). The power-up deck alters the fixture's
+  sources instead, including their DC value, which the operating point takes.
 
 Logic
 -----

@@ -140,14 +140,22 @@ part stands on ``signoff/pending``.
        its 0.4 nF gate hung on the 6 uA reference, and the bias benches
        loaded ``ib_dac`` with one small diode.
      - serious
-     - POWERUP_FIX
+     - The main DAC gate is set from a replica of seven DAC units held at
+       vcm / 200 kOhm, and a driver pulls ``ib_dac`` until the array's gate
+       matches it, looking through the array's 25 kOhm level shift. The bias
+       benches carry the main DAC array, the fast DAC and both OTAs. The
+       slowest of the reference, main and fast full-scale currents is within
+       1 % after 12.1 to 17.8 us (was 66 to 77 us).
      - Rows ``bias_startup`` and ``bias_pm`` with the real arrays and OTA
        diodes as loads, every corner, and ``make powerup`` (README).
    * - R5
      - The first integrator's input common mode has no active control, and a
        common-mode step can starve ota1's low-Vt pair.
      - moderate
-     - R5_FIX
+     - Shown rather than mended: from a 10 us supply ramp at ss_cold and
+       ff_cold the pair's current never fell below 70 % of its final value
+       once the bias had settled (ss_cold), and the virtual grounds'
+       common mode stayed at or below 0.63 V after reset release.
      - ``make powerup`` at ss_cold and ff_cold (README), and the railed rows.
    * - R6
      - CI time on a 2-core machine.
@@ -160,7 +168,9 @@ part stands on ``signoff/pending``.
      - reltol = 2e-3 could move the DC mean by a fifth of the 1 % agreement
        limit.
      - moderate
-     - TOLERANCE_FIX
+     - Measured, no change needed: with reltol 1e-4 the mean moved by
+       0.006 % FS at tt and 0.034 % FS at ff_cold (+0.25 FS), below the
+       0.1 % FS that would tighten the CI decks.
      - ``make tolerance`` (README).
    * - S4
      - The logic's reset state (code 14 with q1 = q2 = 4) was not a state of

@@ -87,7 +87,8 @@ low 20 us after the ramp, and its final errors were -0.46 % (tt), -1.85 % (ss_co
 ``bias_gen`` draws 41.1 uA (tt), 34.8 uA (ss_cold), 34.3 uA (ss_hot) and 49.5 uA (ff_cold)
 from its own supply pin (``bias_own_ua``), and its outputs sink 24 uA more at tt from the
 amplifiers, the fast DAC and the array's reference. That is about 65 uA in all at tt and 78 uA
-at ff_cold, against 46 uA and 55 uA before. The replica (3 uA), its amplifier
+at ff_cold, against 46 uA and 55 uA before, so the block is now about 5 uA over its 60 uA
+budget at tt. The supply row has room for it (0.344 mA against 0.7 mA). The replica (3 uA), its amplifier
 (6 uA), the driver amplifier (3 uA), ``pb`` (3 uA) and the estimate (about 5 uA) are the
 additions. The first integrator's noise is unchanged: ``int1_noise`` reads 12.16 uV rms at
 ss_hot (limit 15), as before. Noise on the shared gate moves all 28 units together, which the

@@ -48,12 +48,14 @@ extracted netlist.
 
 ## Results
 
-All figures below come from one `signoff run signoff/adc.toml` of this tree (2026-12-20),
-whose verdict was SIGNOFF OPEN with the three model rows pending. "Schematic" means every
-analog block as hand-written transistor netlists with estimated wire loads; no block is drawn
-yet, so the rows that ask for the extracted DAC array are judged on the schematic until it is.
-The logic runs inside ngspice through d_cosim and draws no current there; its share of DVDD is
-about 19 uA at 1.8 V, an OpenSTA estimate from the routed netlist with simulated activity.
+All figures below come from one clean-clone CI run of commit 28b67aa (`bash .ci/run` with an
+empty HOME, 2026-12-20). `signoff run signoff/adc.toml` ended SIGNOFF OPEN with 27 of 30
+items met and only the three model rows open, and `signoff run signoff/main_dac_array.toml`
+ended SIGNOFF PASS. "Schematic" means every analog block as a hand-written transistor netlist
+with estimated wire loads, except the main DAC array, which is drawn and enters every run as
+its extracted netlist (capacitance only). The logic runs inside ngspice through d_cosim and
+draws no current there; its share of DVDD is about 19 uA at 1.8 V, an OpenSTA estimate from
+the routed netlist with simulated activity.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -61,52 +63,99 @@ about 19 uA at 1.8 V, an OpenSTA estimate from the routed netlist with simulated
 | dynamic_range | >= 78 dB | not measured | | model | pending: model not built |
 | peak_sndr (stretch) | >= 72 dB | not measured | | model | printed, gates nothing |
 | jitter_loss (stretch) | <= 2 dB | not measured | | model | printed, gates nothing |
-| dac_unit_sigma | <= 0.2 % | 0.099 % | tt, mean of 10 samples | schematic (array not drawn) | met on the schematic |
-| ota1_dm_gain | >= 60 dB | 73.6 dB | ss_hot | schematic | met |
-| ota1_dm_pm | >= 60 deg | 68.4 deg | ff_cold | schematic | met |
-| ota1_cm_gain | >= 60 dB | 75.2 dB | ss_hot | schematic | met |
-| ota1_cm_pm | >= 60 deg | 70.6 deg | ff_cold | schematic | met |
-| ota2_dm_gain | >= 60 dB | 69.1 dB | ss_hot | schematic | met |
-| ota2_dm_pm | >= 60 deg | 83.6 deg | ff_cold | schematic | met |
-| ota2_cm_gain | >= 60 dB | 79.1 dB | ss_hot | schematic | met |
-| ota2_cm_pm | >= 60 deg | 69.5 deg | ff_cold | schematic | met |
-| bias_pm | >= 60 deg | 69.3 deg | ff_cold | schematic | met |
-| bias_startup | <= 20 us | 0.44 us | ss_cold | schematic | met |
-| dc_mean_tt | <= 2 % FS | 0.062 % FS | tt, +0.25 FS | schematic | met |
-| dc_mean | <= 2 % FS | 0.62 % FS | ss_hot, -0.25 FS | schematic (array not drawn) | met on the schematic |
-| supply_current | <= 0.7 mA | 0.325 mA | tt | schematic | met |
+| dac_unit_sigma | <= 0.2 % | 0.107 % | tt, mean of 10 samples | extracted array | met |
+| ota1_dm_gain | >= 60 dB | 74.4 dB | ss_hot | schematic | met |
+| ota1_dm_pm | >= 60 deg | 74.7 deg | ff_cold | schematic | met |
+| ota1_cm_gain | >= 60 dB | 75.4 dB | ss_hot | schematic | met |
+| ota1_cm_pm | >= 60 deg | 77.4 deg | ff_cold | schematic | met |
+| ota2_dm_gain | >= 60 dB | 70.1 dB | ss_hot | schematic | met |
+| ota2_dm_pm | >= 60 deg | 85.1 deg | ff_cold | schematic | met |
+| ota2_cm_gain | >= 60 dB | 79.5 dB | ss_hot | schematic | met |
+| ota2_cm_pm | >= 60 deg | 73.6 deg | ff_cold | schematic | met |
+| bias_pm | >= 60 deg | 69.3 deg | ff_cold | schematic, array extracted | met |
+| bias_startup | <= 20 us | 17.8 us | ss_hot | schematic, array extracted | met |
+| dc_mean_tt | <= 2 % FS | 0.028 % FS | tt, +0.25 FS | schematic, array extracted | met |
+| dc_mean | <= 2 % FS | 0.25 % FS | ss_cold, -0.25 FS | schematic, array extracted | met |
+| supply_current | <= 0.7 mA | 0.344 mA | tt | schematic, array extracted | met |
 | model_agreement | <= 1 % FS | not measured | | model | pending: model not built |
 | logic_failures | 0 | 0 | 20,000 cycles | RTL | met |
 | logic_cycles | >= 10,000 | 20,000 | | RTL | met |
 | logic_reset | 0 bits | 0 | Icarus | RTL | met |
 | flow_violations | 0 | 0 | | routed netlist | met |
-| setup_slow | >= 0 ns | 8.31 ns | ss 100 C 1.60 V | routed netlist | met |
-| hold_slow | >= 0 ns | 0.58 ns | | routed netlist | met |
-| setup_fast | >= 0 ns | 9.46 ns | ff -40 C 1.95 V | routed netlist | met |
-| hold_fast | >= 0 ns | 0.11 ns | | routed netlist | met |
+| setup_slow | >= 0 ns | 8.32 ns | ss 100 C 1.60 V | routed netlist | met |
+| hold_slow | >= 0 ns | 0.29 ns | | routed netlist | met |
+| setup_fast | >= 0 ns | 9.47 ns | ff -40 C 1.95 V | routed netlist | met |
+| hold_fast | >= 0 ns | 0.08 ns | | routed netlist | met |
 
-The project adds three rows of its own.
+The project adds five rows of its own.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| railed_recovery | <= 32 clocks | 160 clocks (never left the rails) | ff_cold, negative rail, clean-clone CI run | schematic | missed, pending |
-| railed_mean | <= 2 % FS | 0.056 % FS | ss_cold, negative rail | schematic | met |
-| int1_noise | <= 15 uV rms | 12.2 uV rms (-90.8 dBFS) | ss_hot | schematic, .noise estimate | met |
+| railed_recovery | <= 32 clocks | 9 clocks | ff_cold, negative rail | schematic, array extracted | met |
+| railed_mean | <= 2 % FS | 0.048 % FS | ss_hot, positive rail | schematic, array extracted | met |
+| int1_noise | <= 15 uV rms | 12.2 uV rms | ss_hot | schematic, .noise estimate | met |
+| comparator_offset | <= 10 mV | 6.72 mV | tt, sigma of 10 samples | schematic | met |
+| ota1_offset | within +-6 mV | +1.43 mV | tt, mean + 3 sigma of 10 samples | schematic | met |
 
-The railed runs start both integrators at 1.2 V differential with zero input. At ff_cold, the
-corner that the review found riskiest, the loop has a railed limit cycle (codes 0 0 0 7 21 28
-28 28 21 7, repeating every 10 clocks). From the negative rail one clean-clone CI run of this
-tree stayed in it for all 160 clocks and the next left it after 80. The run above, of the same netlist, escaped it after 20
-clocks, and after 17 clocks from the positive rail, so the outcome hangs on small numerical
-differences. The other corners left the rails after 7 to 11 clocks. This row stands on the
-pending list until the coefficients are derived again with the real loop delays.
-`make recovery` repeats the ff_cold pair.
+The ota1_offset budget is 0.5 % FS of the dc_mean limit's 2 % FS (`doc/notes/ota.rst`). The
+railed runs start both integrators at 1.2 V differential with zero input. Every corner left
+the rails after 5 to 9 clocks in that run. Three planted faults were caught: a unit selection
+off by one in the logic (19,789 mismatches), ota2's Miller capacitors at a quarter of their
+area (ota2_dm_pm 48.9 deg at ff_cold), and a missing via2 on the array's cascode gate strap
+(LVS). Block figures that no row holds (comparator decision time and kickback, quantizer
+thresholds, summing-node pole, bias currents) are in the block notes of `doc/notes/`.
 
-Figures that no row holds, from `signoff sim` runs of the block benches at the four corners
-(schematic): the comparator decides in 3.5 to 10.0 ns at 5 mV overdrive with 0.5 to 1.4 mV of
-kickback behind 30 kOhm and 2.9 to 5.7 uA each, and its offset over ten mismatch samples at tt
-has a sigma of 4.65 mV (budget 10 mV); the quantizer thresholds lie within 0.35 mV of
-ideal and the summing-node time constant is 13.2 to 15.8 ns. Block notes are in `doc/notes/`.
+## Records outside CI
+
+These runs use the make targets below on the tree of commit 28b67aa (2026-12-20), with the
+main DAC array extracted and everything else as schematic.
+
+Recovery from railed integrators at ff_cold, zero input (`make recovery`). The loop leaves the
+rails within 9 clocks from every sign combination of x1 and x2. The second integrator forgets
+its start within a clock, because x1 drives it at four units a clock.
+
+| x1 rail | x2 rail | Recovery | First codes | Mean error of codes 33 to 160 |
+|---|---|---|---|---|
+| + | + | 5 clocks | 14 18 25 28 28 26 17 5 2 8 16 20 18 14 | 0.002 % FS |
+| + | - | 5 clocks | 14 18 25 28 28 26 17 5 2 8 16 20 17 13 | 0.009 % FS |
+| - | + | 9 clocks | 14 11 4 0 0 1 9 22 28 22 10 7 12 15 | 0.003 % FS |
+| - | - | 9 clocks | 14 11 4 0 0 1 9 22 28 22 10 6 12 17 | 0.022 % FS |
+
+Power-up (`make powerup`): both supplies ramp from 0 V over 10 us, the integrators start
+uncharged, and reset is released at 25.1 us. The pair current of ota1 is given as its lowest
+value after the bias has settled and after reset release, in % of its final value, and the
+common mode of ota1's virtual grounds as its highest value during the ramp and after release.
+
+| Corner | Input | Mean error | Clocks at the rails after release | ota1 pair current, lowest | Virtual-ground common mode, highest |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 0.056 % FS | 0 | 70.1 % / 99.8 % | 0.82 V / 0.60 V |
+| ss_cold | +0.25 FS | 0.299 % FS | 13 | 70.6 % / 89.5 % | 0.82 V / 0.63 V |
+| ff_cold | 0 | 0.014 % FS | 6 | 99.7 % / 99.7 % | 0.83 V / 0.60 V |
+| ff_cold | +0.25 FS | 0.097 % FS | 8 | 90.1 % / 90.1 % | 0.80 V / 0.63 V |
+
+ota1's input pair never turns off. At +0.25 FS the first integrator integrates the input while
+reset holds the DACs at mid-scale and rails, and the loop leaves the rails within 13 clocks of
+the release.
+
+Solver tolerance (`make tolerance`): modulator_dc at +0.25 FS with reltol 1e-4 against the CI
+decks' 2e-3 (the CI run above). The mean moves by far less than the 0.1 % FS at which the
+decks would be tightened, so they keep 2e-3.
+
+| Corner | Mean code, reltol 2e-3 | Mean code, reltol 1e-4 | Difference |
+|---|---|---|---|
+| tt | 21.0079 | 21.0062 | 0.006 % FS |
+| ff_cold | 20.9807 | 20.9712 | 0.034 % FS |
+
+Mismatch (`make mismatch`): modulator_dc at tt and +0.25 FS with two fixed-seed mismatch
+samples gave mean codes of 20.876 and 21.070 (errors of 0.44 and 0.25 % FS) against 21.008
+without mismatch (0.028 % FS). The same target runs the comparator_offset and ota1_offset rows.
+
+Crossed corners (`make crossed`): every block bench at eight crossings of process, supply,
+temperature and R and C that the specification's ranges allow. Every row and block budget holds at every crossing, the closest being
+ota1's common-mode gain of 67.5 dB at ff_hot and ota2's differential gain of 67.6 dB at
+fs_hot. A first pass found both OTAs at 57 dB of gain at fs_hot (fs, 1.62 V, 70 C), which tying
+their input pairs' wells to VDD mended (`doc/design_notes.rst`). The table is in
+`doc/notes/crossed_corners.rst`.
 
 ## Ports
 
@@ -130,8 +179,10 @@ model's jitter input will take this definition.
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed (it is on the machine image
-at /usr/local/bin/signoff). It judges what the project builds against the locked limits in
-`signoff/adc.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
+at /usr/local/bin/signoff). It judges what the project builds against the locked limits:
+`signoff/adc.toml` includes `signoff/adc.limits.toml` for the whole IP, and
+`signoff/main_dac_array.toml` includes `signoff/main_dac_array.limits.toml` for the drawn
+array, where DRC and LVS are judged too. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has every failing item on `signoff/pending`, with its reason.
 
 ## Use
@@ -157,18 +208,26 @@ Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK
 
 ## CI time by bench
 
-From the same run on 8 cores with 6 jobs (and other work on the machine); CI runs the same
-set. The whole `signoff run` took 22.6 minutes of wall time.
+From the clean-clone CI run above on 8 cores, where `signoff run` used 8 jobs and two more
+ngspice runs of `make tolerance` shared the machine. `make test` took 20.2 minutes of wall time
+and 111.6 CPU-minutes (user plus system time of `.ci/run`, as `time` reported it). The run
+times of the ngspice runs add up to 130 minutes, more than the CPU time, because ten processes
+shared eight cores, so the CPU-minutes by bench below are the run times scaled by 0.78 to add
+up to the measured total with the flow's and the builds' share.
 
-| Bench | Runs | Longest run | CPU in all |
+| Bench | Runs | Longest run | CPU-minutes |
 |---|---|---|---|
-| modulator_dc | 8 (4 corners x 2 inputs) | 7.9 min (ff_cold); 6.5 min at ss_cold | 54 min |
-| modulator_railed | 8 (4 corners x 2 rails) | 8.1 min | 62 min |
-| flow | 1 | 8.1 min | 8 min |
-| int1_noise | 4 | 0.7 min | 2.7 min |
-| logic | 1 | under 1 min | under 1 min |
-| ota1_loop, ota2_loop, bias_loop, bias_startup | 4 each | a few seconds | under 1 min |
-| dac_mismatch | 10 samples at tt | 2 s | 10 s |
+| modulator_railed | 8 (4 corners x 2 rails) | 7.5 min | 44 |
+| modulator_dc | 8 (4 corners x 2 inputs) | 7.6 min | 42 |
+| bias_startup | 4 | 3.0 min | 8.4 |
+| flow | 1 | 5.7 min | about 8 |
+| comparator | 10 samples at tt | 0.4 min | 2.6 |
+| bias_loop, int1_noise | 4 each | 0.8 min | 3.7 |
+| logic, ota1_loop, ota2_loop, ota1_offset, dac_mismatch, faults, layout, DRC, LVS | | under 0.4 min | about 3 |
+| total | | | 111.6 |
+
+The total leaves little room under the 120 CPU-minutes that let CI end within an hour on two
+cores. The two whole-modulator benches take three quarters of it.
 
 ## Layout of the repository
 
