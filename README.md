@@ -107,8 +107,9 @@ thresholds, summing-node pole, bias currents) are in the block notes of `doc/not
 
 ## Records outside CI
 
-These runs use the make targets below on the tree of commit 28b67aa (2026-12-20), with the
-main DAC array extracted and everything else as schematic.
+These runs use the make targets named below on the tree of commit 28b67aa (2026-12-20), with
+the main DAC array extracted and everything else as schematic. The power-up runs used the
+`signoff sim` command of `make powerup` with their own output folder.
 
 Recovery from railed integrators at ff_cold, zero input (`make recovery`). The loop leaves the
 rails within 9 clocks from every sign combination of x1 and x2. The second integrator forgets
@@ -151,8 +152,8 @@ samples gave mean codes of 20.876 and 21.070 (errors of 0.44 and 0.25 % FS) agai
 without mismatch (0.028 % FS). The same target runs the comparator_offset and ota1_offset rows.
 
 Crossed corners (`make crossed`): every block bench at eight crossings of process, supply,
-temperature and R and C that the specification's ranges allow. Every row and block budget holds at every crossing, the closest being
-ota1's common-mode gain of 67.5 dB at ff_hot and ota2's differential gain of 67.6 dB at
+temperature and R and C that the specification's ranges allow. Every row and block budget
+holds at every crossing, the closest being ota1's common-mode gain of 67.5 dB at ff_hot and ota2's differential gain of 67.6 dB at
 fs_hot. A first pass found both OTAs at 57 dB of gain at fs_hot (fs, 1.62 V, 70 C), which tying
 their input pairs' wells to VDD mended (`doc/design_notes.rst`). The table is in
 `doc/notes/crossed_corners.rst`.
