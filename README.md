@@ -155,7 +155,8 @@ Crossed corners (`make crossed`): every block bench at eight crossings of proces
 temperature and R and C that the specification's ranges allow. Every row and block budget
 holds at every crossing, the closest being ota1's common-mode gain of 67.5 dB at ff_hot and ota2's differential gain of 67.6 dB at
 fs_hot. A first pass found both OTAs at 57 dB of gain at fs_hot (fs, 1.62 V, 70 C), which tying
-their input pairs' wells to VDD mended (`doc/design_notes.rst`). The table is in
+their input pairs' wells to VDD mended (`doc/design_notes.rst`). The amplifier rows at fs_hot
+and ff_hot stay in CI through `signoff/crossed.toml`. The table is in
 `doc/notes/crossed_corners.rst`.
 
 ## Ports
@@ -183,7 +184,9 @@ model's jitter input will take this definition.
 at /usr/local/bin/signoff). It judges what the project builds against the locked limits:
 `signoff/adc.toml` includes `signoff/adc.limits.toml` for the whole IP, and
 `signoff/main_dac_array.toml` includes `signoff/main_dac_array.limits.toml` for the drawn
-array, where DRC and LVS are judged too. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
+array, where DRC and LVS are judged too. `signoff/crossed.toml` is the project's own: it holds
+the amplifier rows at the two crossed corners that once failed or came closest (fs_hot and
+ff_hot), so CI guards the mend. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has every failing item on `signoff/pending`, with its reason.
 
 ## Use
