@@ -48,10 +48,11 @@ extracted netlist.
 
 ## Results
 
-All figures below come from one clean-clone CI run of commit 28b67aa (`bash .ci/run` with an
+All figures below come from the clean-clone CI run of commit 588e2e9 (`bash .ci/run` with an
 empty HOME, 2026-12-20). `signoff run signoff/adc.toml` ended SIGNOFF OPEN with 27 of 30
 items met and only the three model rows open, and `signoff run signoff/main_dac_array.toml`
-ended SIGNOFF PASS. "Schematic" means every analog block as a hand-written transistor netlist
+and `signoff run signoff/crossed.toml` ended SIGNOFF PASS. An earlier clean-clone run of
+commit 28b67aa, whose circuits and benches are the same, gave the same figures. "Schematic" means every analog block as a hand-written transistor netlist
 with estimated wire loads, except the main DAC array, which is drawn and enters every run as
 its extracted netlist (capacitance only). The logic runs inside ngspice through d_cosim and
 draws no current there; its share of DVDD is about 19 uA at 1.8 V, an OpenSTA estimate from
@@ -107,8 +108,8 @@ thresholds, summing-node pole, bias currents) are in the block notes of `doc/not
 
 ## Records outside CI
 
-These runs use the make targets named below on the tree of commit 28b67aa (2026-12-20), with
-the main DAC array extracted and everything else as schematic. The power-up runs used the
+These runs use the make targets named below on the tree of commit 28b67aa (2026-12-20, the
+same circuits and benches as 588e2e9), with the main DAC array extracted and everything else as schematic. The power-up runs used the
 `signoff sim` command of `make powerup` with their own output folder.
 
 Recovery from railed integrators at ff_cold, zero input (`make recovery`). The loop leaves the
@@ -139,7 +140,7 @@ reset holds the DACs at mid-scale and rails, and the loop leaves the rails withi
 the release.
 
 Solver tolerance (`make tolerance`): modulator_dc at +0.25 FS with reltol 1e-4 against the CI
-decks' 2e-3 (the CI run above). The mean moves by far less than the 0.1 % FS at which the
+decks' 2e-3 (the CI runs above). The mean moves by far less than the 0.1 % FS at which the
 decks would be tightened, so they keep 2e-3.
 
 | Corner | Mean code, reltol 2e-3 | Mean code, reltol 1e-4 | Difference |
@@ -212,26 +213,26 @@ Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK
 
 ## CI time by bench
 
-From the clean-clone CI run above on 8 cores, where `signoff run` used 8 jobs and two more
-ngspice runs of `make tolerance` shared the machine. `make test` took 20.2 minutes of wall time
-and 111.6 CPU-minutes (user plus system time of `.ci/run`, as `time` reported it). The run
-times of the ngspice runs add up to 130 minutes, more than the CPU time, because ten processes
-shared eight cores, so the CPU-minutes by bench below are the run times scaled by 0.78 to add
-up to the measured total with the flow's and the builds' share.
+From the clean-clone CI run of commit 588e2e9 on 8 cores with nothing else running, where
+`signoff run` used 8 jobs. `make test` took 15.2 minutes of wall time and 103.5 CPU-minutes
+(user plus system time of `.ci/run`, as `time` reported it). Each ngspice run is
+single-threaded and had a core of its own, so its run time is its CPU time. The earlier run of
+28b67aa, with two more simulations sharing the machine, used 111.6 CPU-minutes.
 
 | Bench | Runs | Longest run | CPU-minutes |
 |---|---|---|---|
-| modulator_railed | 8 (4 corners x 2 rails) | 7.5 min | 44 |
-| modulator_dc | 8 (4 corners x 2 inputs) | 7.6 min | 42 |
-| bias_startup | 4 | 3.0 min | 8.4 |
-| flow | 1 | 5.7 min | about 8 |
-| comparator | 10 samples at tt | 0.4 min | 2.6 |
-| bias_loop, int1_noise | 4 each | 0.8 min | 3.7 |
-| logic, ota1_loop, ota2_loop, ota1_offset, dac_mismatch, faults, layout, DRC, LVS | | under 0.4 min | about 3 |
-| total | | | 111.6 |
+| modulator_railed | 8 (4 corners x 2 rails) | 6.1 min | 45.5 |
+| modulator_dc | 8 (4 corners x 2 inputs) | 5.1 min | 38.4 |
+| bias_startup | 4 | 1.8 min | 6.5 |
+| comparator | 10 samples at tt | 0.3 min | 2.5 |
+| int1_noise | 4 | 0.5 min | 1.9 |
+| bias_loop | 4 | 0.4 min | 1.5 |
+| dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, faults | 64 | under 0.1 min | 1.3 |
+| flow, logic bench, builds, layout, DRC, LVS, extraction | | 4.3 min (flow, wall) | 5.9 |
+| total | | | 103.5 |
 
-The total leaves little room under the 120 CPU-minutes that let CI end within an hour on two
-cores. The two whole-modulator benches take three quarters of it.
+The total leaves about 16 CPU-minutes under the 120 that let CI end within an hour on two
+cores. The two whole-modulator benches take four fifths of it.
 
 ## Layout of the repository
 
