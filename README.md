@@ -227,7 +227,7 @@ single-threaded and had a core of its own, so its run time is its CPU time. The 
 | comparator | 10 samples at tt | 0.3 min | 2.5 |
 | int1_noise | 4 | 0.5 min | 1.9 |
 | bias_loop | 4 | 0.4 min | 1.5 |
-| dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, faults | 64 | under 0.1 min | 1.3 |
+| dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, faults | 46 | under 0.1 min | 1.3 |
 | flow, logic bench, builds, layout, DRC, LVS, extraction | | 4.3 min (flow, wall) | 5.9 |
 | total | | | 103.5 |
 
