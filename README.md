@@ -213,25 +213,26 @@ Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK
 
 ## CI time by bench
 
-From the clean-clone CI run of commit 588e2e9 on 8 cores with nothing else running, where
-`signoff run` used 8 jobs. `make test` took 15.2 minutes of wall time and 103.5 CPU-minutes
-(user plus system time of `.ci/run`, as `time` reported it). Each ngspice run is
-single-threaded and had a core of its own, so its run time is its CPU time. The earlier run of
-28b67aa, with two more simulations sharing the machine, used 111.6 CPU-minutes.
+From the last clean-clone CI run, of commit 0c0429a, on 8 cores with nothing else running,
+where `signoff run` used 8 jobs. `make test` took 17.1 minutes of wall time and 112.2
+CPU-minutes (user plus system time of `.ci/run`, as `time` reported it). Each ngspice run is
+single-threaded and had a core of its own, so its run time stands for its CPU time. Its
+figures equal those of the run of 588e2e9 above, which took 15.2 minutes and 103.5
+CPU-minutes, so the CPU time varies by about 8 % between identical runs.
 
 | Bench | Runs | Longest run | CPU-minutes |
 |---|---|---|---|
-| modulator_railed | 8 (4 corners x 2 rails) | 6.1 min | 45.5 |
-| modulator_dc | 8 (4 corners x 2 inputs) | 5.1 min | 38.4 |
-| bias_startup | 4 | 1.8 min | 6.5 |
-| comparator | 10 samples at tt | 0.3 min | 2.5 |
-| int1_noise | 4 | 0.5 min | 1.9 |
-| bias_loop | 4 | 0.4 min | 1.5 |
+| modulator_railed | 8 (4 corners x 2 rails) | 6.5 min | 48.5 |
+| modulator_dc | 8 (4 corners x 2 inputs) | 5.7 min | 43.0 |
+| bias_startup | 4 | 1.9 min | 7.2 |
+| int1_noise | 4 | 0.8 min | 2.5 |
+| comparator | 10 samples at tt | 0.3 min | 2.3 |
+| bias_loop | 4 | 0.4 min | 1.4 |
 | dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, faults | 46 | under 0.1 min | 1.3 |
-| flow, logic bench, builds, layout, DRC, LVS, extraction | | 4.3 min (flow, wall) | 5.9 |
-| total | | | 103.5 |
+| flow, logic bench, builds, layout, DRC, LVS, extraction | | | 6.1 |
+| total | | | 112.2 |
 
-The total leaves about 16 CPU-minutes under the 120 that let CI end within an hour on two
+The total leaves 8 to 16 CPU-minutes under the 120 that let CI end within an hour on two
 cores. The two whole-modulator benches take four fifths of it.
 
 ## Layout of the repository
