@@ -15,14 +15,49 @@ modulator: logic-so
 	$(SIGNOFF_SIM) modulator_dc --corner tt --at dc_fs=0.25
 	@grep -h "^codes" build/signoff/adc.sim.modulator_dc/spec/modulator_dc/*/run.log | head -n 4
 
-test: logic-so layout cells-rebuilt signoff
+test: logic-so model-bin spectrum-test model-test layout cells-rebuilt signoff
 
-signoff: logic-so layout cells-rebuilt
+signoff: logic-so model-bin layout cells-rebuilt
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	    echo "== pending items"; cat signoff/pending; \
 	done; exit $$status
+
+# real-number model with its testbench, and the spectral code's tests
+MODEL_SOURCES := model/oursplitloopadc_model.sv model/model_tb.sv rtl/adc_logic.sv
+MODEL_BIN := build/model/obj/model_tb
+
+.PHONY: model-bin spectrum-test model-test
+model-bin: $(MODEL_BIN)
+
+# Verilator would unroll the model's matrix loops into 14 MB of C++ and take 8 minutes
+$(MODEL_BIN): $(MODEL_SOURCES)
+	rm -rf build/model/obj
+	mkdir -p build/model
+	verilator --binary --timing -O3 --unroll-count 1 --unroll-stmts 1 --top-module model_tb \
+	    -Mdir build/model/obj -o model_tb -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O2 \
+	    $(MODEL_SOURCES) > build/model/build.log 2>&1 || { tail -20 build/model/build.log; exit 1; }
+
+spectrum-test:
+	python3 -m unittest discover -s tests/spectrum
+
+model-test: model-bin
+	python3 -m unittest discover -s tests/model
+
+# datasheet curves from the model at the typical corner: SNDR against jitter for the split and the
+# conventional loop, SNDR against level, the -3 dBFS spectrum
+.PHONY: curves
+curves: model-bin
+	$(SIGNOFF_SIM) model_curves --corner tt --out build/curves
+	@cat build/curves/spec/model_curves/tt/curves.csv
+
+# datasheet plots from the curves run and a bias start-up run at the four corners (matplotlib
+# comes from PyPI; neither target runs in CI)
+.PHONY: plots
+plots: curves
+	$(SIGNOFF_SIM) bias_startup --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/plots/bias
+	python3 doc/plots.py build/curves build/plots/bias
 
 # railed integrators at the low-RC corner, the four sign combinations of x1 and x2, zero input
 recovery: logic-so

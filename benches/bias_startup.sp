@@ -15,7 +15,7 @@ xdut vcm ib1 ib2 ibd ibf vddb 0 bias_gen
 
 .control
 set num_threads=1
-tran 5n 150u 0 20n
+tran 5n 70u 0 20n
 let tramp = 10e-6
 
 * reference, main DAC full scale and fast DAC full scale (both branches, sinks added back)
@@ -23,6 +23,8 @@ let iref = @r.xdut.xrref.x0.rbody[i]
 let imain = i(vvgp) + i(vvgn)
 let ifast = i(vsp) + i(vsn) + i(vvg2p) + i(vvg2n) + @r.xfast.xrkp0.x0.rbody[i] + @r.xfast.xrkn0.x0.rbody[i]
 let n = length(iref)
+* currents against time for the datasheet's power-up plot
+wrdata bias_currents.txt iref imain ifast
 
 * settling of each, last time outside 1 % of the value at the end of the run
 let iref_end = iref[n-1]
@@ -61,10 +63,10 @@ meas tran imain20 find imain at=$&t20
 let main_fs_20us_pct = 100 * (imain20 / imain_end - 1)
 
 let isup = 0
-meas tran isup avg i(vsup) from=140u to=150u
+meas tran isup avg i(vsup) from=60u to=70u
 let isup_ua = -isup * 1e6
 let ibias = 0
-meas tran ibias avg i(vbias) from=140u to=150u
+meas tran ibias avg i(vbias) from=60u to=70u
 let bias_own_ua = ibias * 1e6
 let iref_ua = iref_end * 1e6
 let main_fs_ua = imain_end * 1e6

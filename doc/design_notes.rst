@@ -254,3 +254,28 @@ Main DAC array layout
   diffusion 0.3 um away, joined by a metal1 bridge.
 - **li.5 at the tap strips.** The local interconnect ended flush with the contacts. It now
   extends 0.1 um past the contact at each end and 0.08 um on each side.
+
+Model
+-----
+
+**Eight minutes of Verilator.** The first build of the model took 8 minutes, 441 s of it in
+Verilator itself, which unrolled the matrix loops into 14 MB of C++. ``--unroll-count 1
+--unroll-stmts 1`` keeps the loops and builds in about 8 s.
+
+**Jitter that changed nothing.** The first model lost 0.07 dB from 0 to 2 ns of jitter and
+only 1.4 dB at 20 ns, where a hand estimate of the main DAC's jitter error gave about 62 dB.
+The random generators passed their state to a function as an ``inout`` argument, and Verilator
+never wrote it back from a function called inside an expression, so every edge got the same
+deviation and the noise was a constant. The generators are now tasks that update the state in
+the module. With them the split loop lost 3 dB at 2 ns and the conventional loop 13 dB.
+
+**Time rounded to a nanosecond.** With the model at a 1 ns time unit, ``$realtime`` came back
+whole nanoseconds, so the steps between events alternated between 200 and 201 ns without any
+jitter, and no cached exponential was ever reused. The model runs at a 1 fs unit.
+
+**Clipping only at the events.** The integrators were first clipped to their swing at each event
+and left linear in between. A railed amplifier then drove its output towards A vg within the
+step, and the summing node read 1.56 V from two integrators at 1.2 V. A saturated amplifier now
+holds its output for the step while its virtual ground follows the capacitor's charge, which is
+what the transistors do, and an amplifier that runs past its swing during a linear step is held
+at the next event.

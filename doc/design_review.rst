@@ -24,8 +24,9 @@ part stands on ``signoff/pending``.
      - Data-weighted averaging in ``rtl/adc_logic.sv``: a pointer that moves
        on by the code, modulo 28, after the FIR.
      - ``logic`` bench (RTL against an independent reference model of the
-       pointer and selection, random cycles). The SNDR effect needs the model
-       (not built yet).
+       pointer and selection, random cycles), and the ``sndr`` row on the
+       model, which runs the real RTL with the 28 unit currents of each
+       mismatch sample on the extracted array.
    * - 2
      - A standard PMOS needs about 1.1 V of gate drive at ss_cold and cannot
        bias at the 0.6 V common mode on 1.62 V.
@@ -43,8 +44,9 @@ part stands on ``signoff/pending``.
        budget.
      - Row ``int1_noise`` (at most 15 uV rms): ``.noise`` of the first
        integrator with its DAC, sinks and bias, input-referred over 20 Hz to
-       20 kHz, every corner (9.4 to 12.2 uV rms). The model's use of it waits
-       for the model.
+       20 kHz, every corner (9.4 to 12.2 uV rms). The model bench takes the
+       noise density of its own ``.noise`` run at each corner and sample into
+       the ``dynamic_range`` row.
    * - 4
      - Sixteen whole-modulator runs at 15 minutes each use the whole CI aim.
      - serious
@@ -92,7 +94,7 @@ part stands on ``signoff/pending``.
      - RC product reaches 1.31 at ss_hot.
      - minor
      - Coefficients checked at 1.31 in the behavioural study.
-     - Model rows at ss_hot (model not built yet).
+     - Model rows at ss_hot (``sndr``, ``dynamic_range``, ``model_recovery``).
    * - S2
      - pfet models stop at L = 20 um.
      - minor
@@ -102,7 +104,8 @@ part stands on ``signoff/pending``.
      - Fast DAC matching of 3 % costs 8 dB.
      - minor
      - Fast DAC units of 76 um2 (integrator branch), about 0.4 %.
-     - Model (not built yet).
+     - The model, which takes the seven fast DAC unit currents of each
+       mismatch sample.
    * - R1
      - No run shows that the real loop recovers from railed integrators at
        every corner.
@@ -113,8 +116,8 @@ part stands on ``signoff/pending``.
        most 2 % FS) of ``signoff/adc.toml``, both rails at every corner. The
        case holds on transistors: at ff_cold from the negative rail one run
        locked into a 10-clock railed cycle. The row is missed and pending.
-       The model's repeat of the railed and +2 dBFS checks waits for the
-       model.
+       The model repeats the railed starts and a +2 dBFS burst at every
+       corner and sample in row ``model_recovery``.
    * - R2
      - The 2 ns jitter is not defined. White period jitter of 2 ns
        accumulates and gives -67 dBc near a 1 kHz tone at 100 Hz offset.
@@ -123,7 +126,8 @@ part stands on ``signoff/pending``.
        ideal clock, independent from edge to edge (README, Ports). The
        clock source must keep its accumulated jitter within that figure over
        the band's longest period.
-     - Model's jitter input (not built yet).
+     - The model's jitter input, which draws each edge's deviation
+       independently (``sndr``, ``jitter_loss``).
    * - R3
      - The loop locked into a railed cycle (codes 0 0 0 7 21 28 28 28 21 7)
        at ff_cold from railed integrators. At low effective quantizer gain

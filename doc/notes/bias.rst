@@ -104,7 +104,7 @@ second-integrator inputs are held at 0.6 V with three units selected to one side
 the other. ota1 and ota2 run at a gain of -4 about ``vcm`` (50 kOhm in, 200 kOhm with 2 pF back),
 so their bias diodes and mirror gates are the real ones.
 
-The start-up run ramps ``vdd`` in 10 us through 1 Ohm and runs to 150 us. It takes three
+The start-up run ramps ``vdd`` in 10 us through 1 Ohm and runs to 70 us. It takes three
 currents: the reference resistor's, the main DAC full scale (the sum of both virtual-ground
 sources) and the fast DAC full scale (its four held inputs plus its own 320 kOhm sinks).
 For each it finds the last time outside 1 % of the value at the end of the run, counted from
@@ -114,8 +114,8 @@ the main full scale with 0.6 V over the reference resistor, which has Rin's geom
 from its loads come on top (10, 5 and 3 uA at tt, and the array's 6 uA reference).
 
 The loop run is unchanged: an AC source on ``vcm`` and x / ``vcm`` = T / (1 + T) give the loop gain
-of the reference loop. The driver and replica loops have no AC run of their own. Their
-transients at the four corners show no ringing.
+of the reference loop. The replica and driver loops have their own bench,
+``benches/bias_driver_loop.sp``, described below.
 
 Power-up of the whole modulator
 -------------------------------
@@ -183,3 +183,47 @@ Problems met on the way
 - **Supply ramp in the fixture.** An ``.if`` in the modulator fixture broke the kit's resistor
   parameters in ngspice 45. The power-up deck turns the fixture's DC supplies into ramps with
   ``alter`` instead, and the fixture only gained a ``reset_release`` parameter.
+
+Replica and driver loop stability
+---------------------------------
+
+``benches/bias_driver_loop.sp`` measures the loop gain of the replica loop, of the driver loop
+and, as a check, of the reference loop, with the loads of ``benches/bias_loads.spice``. All three
+loops close inside the cell, and a series break would need a copy of the cell in the bench, so
+we take each loop gain at its amplifier's output without breaking anything. One ``sp`` analysis
+puts six ports, each behind 1 F, on ``x``, ``ng``, ``rd``, ``rv``, ``ibs`` and ``ao`` and returns
+the closed-loop impedance matrix from a single operating point. A current into one of these
+nodes drives the rest of the loop from that node alone, so ratios of the impedances give the
+amplifier's gain from each input to its output and the transfer from the output back to that
+input. The loop gain at the output (``ng``, ``rv`` or ``ao``, all gate nodes) is minus the sum of
+their products over the inputs. Both driver inputs count, because ``rv`` follows ``ib_dac``
+through the replica's cascode gate. At ``ao`` every path of the driver loop is therefore open,
+while the replica loop stays closed. The method is exact when an amplifier's output depends
+only on its input gates, so only the gate overlap capacitances are left out.
+
+We compared the bench at the four corners with Middlebrook's double injection on a copy of the
+cell whose gate was split (``xaip`` at ``x``, ``xr1`` at ``rd``, ``xmo`` and ``xmm`` at ``ao``),
+with 1 GH in series and a port on each side. The phase margins agree within 0.06 deg and the DC
+loop gains within 0.01 dB. A plain voltage break at the same gates reads high, because the
+gate's capacitance leaves the driving node. It reads 0.7 to 1.9 deg high at ``x`` and ``rd``, and
+12 to 15 deg high at ``ao``, where the sink gates sit beside ``xcao``.
+
+Runs of 2026-12-20 through ``signoff sim`` (schematic, extracted main DAC array):
+
+======== ====================== ====================== ===========================
+Corner   replica loop gain,     driver loop gain,      reference margin, bench /
+         crossover, margin      crossover, margin      split copy / ``bias_loop``
+======== ====================== ====================== ===========================
+tt       47.2 dB, 95 kHz, 63.3  58.9 dB, 591 kHz, 66.5 71.0 / 71.0 / 72.7 deg
+ss_cold  48.6 dB, 82 kHz, 67.6  58.9 dB, 562 kHz, 66.9 73.1 / 73.0 / 74.2 deg
+ss_hot   46.9 dB, 68 kHz, 68.0  58.3 dB, 431 kHz, 67.1 74.9 / 74.9 / 75.9 deg
+ff_cold  45.1 dB, 115 kHz, 61.5 59.2 dB, 768 kHz, 65.5 67.3 / 67.2 / 69.3 deg
+======== ====================== ====================== ===========================
+
+Both loops keep at least 60 deg, and the replica loop at ff_cold comes closest with 61.5 deg.
+Where the phase reaches -180 deg, every loop gain is -17.6 dB or lower. ``bias_loop`` reads the
+reference margin 0.9 to 2.0 deg above this bench, as a voltage break at ``x`` does. The
+operating point starts from node guesses for the reference loop and the amplifiers' first
+stages, and Newton then converges directly at tt and ss_hot. At the cold corners gmin stepping
+still runs. A run takes 10 to 21 s of CPU. The bench probes inner nets of ``bias_gen``, which a
+drawn ``bias_gen`` must keep labelled.
