@@ -147,7 +147,7 @@ first integrator from ``.noise``.
 
 Dynamic range is the power of a full-scale sine over the in-band noise and distortion of a
 record with a -60 dBFS tone at the same frequency, with 2 ns rms jitter, measured in the same
-way. Peak SNDR is the largest SNDR over tones at -6, -3, -2, -1 and 0 dBFS. Jitter loss is the
+way. Peak SNDR is the larger SNDR of tones at -3 and -1 dBFS. Jitter loss is the
 SNDR at -3 dBFS with no jitter less that with 2 ns rms.
 
 Supply current

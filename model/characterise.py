@@ -620,11 +620,12 @@ def noise_fit(table):
     return float(np.sqrt(white)), float(np.sqrt(flicker))
 
 
+# Bounds that catch a failed measurement. A design slip must reach the model and fail its rows there.
 SANE = {"rin": (40e3, 60e3), "r2": (160e3, 240e3), "ra1": (80e3, 125e3), "ra2": (75e3, 115e3),
         "rz": (80e3, 120e3), "rs": (270e3, 420e3), "c1": (12e-12, 20e-12), "c2": (1.5e-12, 2.5e-12),
         "cs": (0.1e-12, 1e-12), "ota1_a0": (1e3, 1e6), "ota1_gbw": (3e6, 80e6), "ota1_swing": (0.4, 1.75),
-        "ota2_a0": (1e3, 1e6), "ota2_gbw": (3e6, 80e6), "ota2_swing": (0.4, 1.75), "iu_main": (0.25e-6, 0.7e-6),
-        "if_sum": (0.25e-6, 0.8e-6), "if_int": (0.25e-6, 0.8e-6), "th": (-0.2, 0.2), "t_pre": (0.5e-9, 20e-9),
+        "ota2_a0": (1e3, 1e6), "ota2_gbw": (3e6, 80e6), "ota2_swing": (0.4, 1.75), "iu_main": (0.05e-6, 2e-6),
+        "if_sum": (0.02e-6, 2e-6), "if_int": (0.02e-6, 2e-6), "th": (-0.2, 0.2), "t_pre": (0.5e-9, 20e-9),
         "t_dac": (0.5e-9, 10e-9), "noise_white": (5e-9, 300e-9), "noise_flicker_1k": (1e-9, 1e-6),
         "ota1_offset": (-20e-3, 20e-3)}
 

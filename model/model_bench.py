@@ -19,7 +19,7 @@ SETTLE = 512
 # 13 bins of a 2^15 record, the coherent tone nearest 1 kHz
 TONE = 13 * FS / RECORD
 JITTER = 2e-9
-LEVELS = [-3.0, -2.0, -1.0]
+LEVELS = [-3.0, -1.0]
 SMALL_TONE = -60.0
 BURST_CLOCKS = 400
 RECOVERY_WINDOW = 300

@@ -106,6 +106,27 @@ area (ota2_dm_pm 48.9 deg at ff_cold), and a missing via2 on the array's cascode
 (LVS). Block figures that no row holds (comparator decision time and kickback, quantizer
 thresholds, summing-node pole, bias currents) are in the block notes of `doc/notes/`.
 
+## Model
+
+`model/oursplitloopadc_model.sv` is a real-number SystemVerilog model of the whole modulator
+for the chip's top-level simulations: a differential real input, CLK with a jitter input (rms
+in seconds and a seed), RST_N and CODE[4:0]. Between clock events the loop filter is linear,
+so the model carries its state exactly with the matrix exponential of its state equations:
+both integrators with single-pole amplifiers of measured gain, unity-gain frequency and swing,
+the summing node's pole, the seven comparator thresholds with their offsets and aperture, the
+project's `adc_logic` RTL itself, the 28 main DAC unit currents and the 7 fast DAC units
+switching at their own jittered edges, and the input-referred white and flicker noise of the
+first integrator's `.noise` run as a seeded sequence. `model/characterise.py` measures those
+parameters from the block subcircuits at the corner and mismatch sample that signoff sets,
+about 25 CPU-seconds a run. The `model` bench runs it, then the model, and computes the
+figures with `model/spectrum.py`. The datasheet (`doc/datasheet.rst`) describes the model's
+ports and plusargs and the definitions of SNDR and dynamic range.
+
+signoff names a header file in `SIGNOFF_HEADER` for a deck's post script but does not write it
+(seen in a `signoff run` of a one-bench probe configuration, 2026-12-20). `model/model_dc.py`
+therefore takes the corner's model lines from the part of the run's own `run.sp` above its
+cells include, which signoff wrote for the same run.
+
 ## Records outside CI
 
 These runs use the make targets named below on the tree of commit 28b67aa (2026-12-20, the
@@ -177,7 +198,7 @@ independent from edge to edge (white time-interval error). A free-running oscill
 period jitter is white accumulates it, and 2 ns of white period jitter already gives about
 -67 dBc of noise within 100 Hz of a 1 kHz tone. The clock source must therefore keep its
 accumulated edge deviation within 2 ns rms over the longest period of the band (50 us). The
-model's jitter input will take this definition.
+model's jitter input takes this definition.
 
 ## Sign-off
 
@@ -204,6 +225,10 @@ ff_hot), so CI guards the mend. Only a last line of `SIGNOFF PASS` is signed off
 | `make crossed` | every block bench at the crossed corners of `benches/crossed_corners.toml`, outside CI, and the table of `doc/notes/crossed_corners.rst` |
 | `make quantizer` | comparator offset over ten mismatch samples, quantizer thresholds and summing-node pole |
 | `make noise` | the first integrator's noise run at the four corners |
+| `make model-bin` | builds the real-number model and its testbench with Verilator into `build/model/obj/model_tb` |
+| `make spectrum-test`, `make model-test` | the spectral code's tests on synthetic tones, and the model's and its scripts' tests on inputs with a known answer (both in `make test`) |
+| `make curves` | the model at tt: SNDR against jitter for the split and the conventional loop, SNDR against level, the -3 dBFS record |
+| `make plots` | `make curves`, a bias start-up run at the four corners, and the datasheet's PNGs (needs matplotlib from PyPI; outside CI) |
 | `make logic-bench` | the logic's self-checking bench and reset test |
 | `make flow` | the logic through the stock OpenROAD flow |
 
@@ -244,8 +269,9 @@ cores. The two whole-modulator benches take four fifths of it.
 | `benches/` | ngspice decks, one a bench, and the crossed-corner configuration |
 | `layout/` | the Magic script that draws the main DAC array, and the script of its PNG |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
+| `model/` | the real-number model and its testbench, the block characterisation, the model bench, the DC agreement post script, the spectral code and the datasheet curves |
 | `flow/` | the logic's OpenROAD flow set-up |
 | `scripts/` | the logic and flow bench commands, the DAC cell generator, the crossed-corner table |
 | `signoff/` | configurations, locked limits and the pending list |
-| `tests/` | logic benches, planted faults (`tests/faults/`), the d_cosim smoke deck (`tests/cases/`) |
-| `doc/` | design notes, design review, block notes, the layout PNG |
+| `tests/` | logic benches, planted faults (`tests/faults/`), the d_cosim smoke deck and the model's design-value parameters (`tests/cases/`), tests of the spectral code (`tests/spectrum/`) and of the model (`tests/model/`) |
+| `doc/` | the datasheet with its plots and results table, design notes, design review, block notes, the layout PNG |
