@@ -193,9 +193,11 @@ Plots
 
 ``doc/plots.py`` makes the four PNGs from the run folders of the curves and bias runs::
 
-    signoff sim signoff/adc.toml model_curves --corner tt --out build/datasheet/curves
-    signoff sim signoff/adc.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/datasheet/bias
-    python3 doc/plots.py build/datasheet/curves build/datasheet/bias
+    make plots
+
+which runs ``make curves`` (the model_curves bench at tt into ``build/curves``), bias_startup
+at the four corners into ``build/plots/bias``, and
+``python3 doc/plots.py build/curves build/plots/bias``.
 
 It also prints the jitter comparison that Records lists.
 
@@ -347,18 +349,19 @@ SKY130 and changed the following.
 The dissertation reports about 10 dB more jitter tolerance than a conventional loop with a
 similar loop filter, compared at an rms jitter of 1 % of the clock period (sections 4.2.2 and
 4.4). Here 2 ns is 0.5 % of the 390.6 ns period and 4 ns is
-1 %. The curves run compares the split loop with the same model and the FIR bypassed, and the
-jitter extension run carries the split loop on until it falls to 68 dB. The SNDR difference at
+1 %. The curves run compares the split loop with the same model and the FIR bypassed, from 0 to
+12 ns. The SNDR difference at
 2 ns and at 4 ns and the jitter at which each loop falls to 68 dB are listed under Records.
-Near 1 % of the period the gain is close to the dissertation's, and at the 68 dB of the sndr
-row the split loop tolerates several times the jitter of the conventional one.
+This design gains 10.1 dB at 2 ns and 12.1 dB at 4 ns (1 % of the period), close to the
+dissertation's figure, and at the 68 dB of the sndr row the split loop tolerates about four
+times the jitter of the conventional one (10.6 ns against 2.4 ns).
 
 Records
 -------
 
-Every figure quoted above outside the results table comes from one of these runs. They used
-the working tree of commit b42711d, in which the model and its characterisation were not yet
-committed, with the main DAC array extracted.
+Every figure quoted above outside the results table comes from one of these runs, made with
+``make plots`` on the tree of commit 4cf247c (2026-12-20), whose circuits, model and benches
+are those of the CI run in the results table, with the main DAC array extracted.
 
 .. list-table::
    :header-rows: 1
@@ -369,29 +372,23 @@ committed, with the main DAC array extracted.
      - Date
      - Figures
    * - curves
-     - ``signoff sim signoff/adc.toml model_curves --corner tt --out build/datasheet/curves``,
-       then ``python3 doc/plots.py build/datasheet/curves build/datasheet/bias``
+     - ``make curves`` (``signoff sim signoff/adc.toml model_curves --corner tt --out
+       build/curves``), then ``python3 doc/plots.py build/curves build/plots/bias``
      - 2026-12-20
-     - SNDR at -3 dBFS with 2 ns rms jitter: split loop 79.0 dB, conventional loop 69.1 dB,
-       9.9 dB apart. At 4 ns: 76.2 dB and 63.6 dB, 12.6 dB apart. The conventional loop falls
-       to 68 dB between 2 and 3 ns (2.25 ns by linear interpolation), and the split loop stays
-       above 68 dB over the whole sweep to 4 ns. The spectrum, sndr_level and sndr_jitter
+     - SNDR at -3 dBFS with 2 ns rms jitter: split loop 80.0 dB, conventional loop 69.9 dB,
+       10.1 dB apart. At 4 ns: 75.8 dB and 63.7 dB, 12.1 dB apart. The conventional loop falls
+       to 68 dB at 2.4 ns and the split loop at 10.6 ns (linear interpolation between the
+       sweep's points, one record of one seed each). The spectrum, sndr_level and sndr_jitter
        plots.
-   * - jitter extension
-     - ``build/model/obj/model_tb`` with the curves run's ``params.txt`` and the curves run's
-       settings (-3 dBFS, 512 + 2^15 clocks, both seeds 1), split loop, 4 to 16 ns
-     - 2026-12-20
-     - 76.24 dB at 4 ns (as in the curves run), 68.96 dB at 10 ns and 67.33 dB at 11 ns, so the
-       split loop falls to 68 dB near 10.6 ns. Each point is one record of one seed.
    * - bias
-     - ``signoff sim signoff/adc.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold -j 2
-       --out build/datasheet/bias``
+     - ``signoff sim signoff/adc.toml bias_startup --corner tt,ss_cold,ss_hot,ff_cold -j 2
+       --out build/plots/bias`` (part of ``make plots``)
      - 2026-12-20
-     - Main DAC full scale within 1 % after 14.75 us (tt), 17.29 us (ss_cold), 17.76 us
+     - Main DAC full scale within 1 % after 14.75 us (tt), 17.29 us (ss_cold), 17.79 us
        (ss_hot) and 12.10 us (ff_cold). The powerup plot.
    * - logic
      - ``make flow``, then OpenSTA on the routed netlist with simulated activity
        (``doc/notes/logic.rst``)
-     -
+     - first cut
      - DVDD current of the logic 19.0 uA at 1.8 V (typical library) and 20.0 uA at 1.95 V
        (fast library). With the supply_current row of the results table, about 0.36 mA at tt.

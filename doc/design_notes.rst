@@ -279,3 +279,19 @@ step, and the summing node read 1.56 V from two integrators at 1.2 V. A saturate
 holds its output for the step while its virtual ground follows the capacitor's charge, which is
 what the transistors do, and an amplifier that runs past its swing during a linear step is held
 at the next event.
+
+**A slip that the characterisation refused.** The planted fault that halves the fast DAC's
+second-integrator branch was first reported as "no value" at ss_cold and ss_hot instead of a
+failed sndr row: the branch's 0.236 uA fell below the characterisation's sanity bound of
+0.25 uA, so the bench stopped before the model ran. Those bounds are meant to catch a failed
+measurement, not a design slip, so the DAC current bounds are now 0.02 to 2 uA, and the slip
+reaches the model, which reads 53 dB at ss_cold.
+
+**A recovery row at one corner.** The model_recovery row first had ``samples = 2`` and no
+corners, and signoff then judged it at tt alone, although the bench ran at every corner for
+the locked rows. It now names the four corners. Its worst figure is at ff_cold.
+
+**The post script's missing header.** signoff names ``$SIGNOFF_HEADER`` for a deck's post
+script but writes no file there, so the first DC agreement runs failed, and with them the
+whole modulator_dc run's figures. ``model/model_dc.py`` takes the corner's lines from the run's
+own ``run.sp`` instead.

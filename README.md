@@ -2,8 +2,11 @@
 
 oursplitloopadc is a second-order continuous-time delta-sigma ADC for the acoustic channel of a
 wearable body-sound monitor, on SKY130 at 1.8 V. It converts a 20 kHz band at 2.56 MS/s
-(oversampling ratio 64) with a full scale of 1.2 V peak-to-peak differential, and is meant to
-reach 68 dB SNDR when clocked by the patch's own low-power oscillator with 2 ns rms of jitter.
+(oversampling ratio 64) with a full scale of 1.2 V peak-to-peak differential. Clocked by the
+patch's own low-power oscillator with 2 ns rms of jitter, its model gives at least 77.7 dB SNDR
+and 81.9 dB dynamic range at every corner and mismatch sample of CI, against 68 and 78 dB.
+The datasheet is `doc/datasheet.rst`: ports, operating conditions, every result with its run,
+the model and its use, plots, and what changed from the dissertation.
 
 The loop carries the split loop filter of the jitter-tolerant modulator in "Low Noise, Jitter
 Tolerant Continuous-Time Sigma-Delta Modulator" (doctoral dissertation, Texas A&M University,
@@ -48,22 +51,25 @@ extracted netlist.
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit 588e2e9 (`bash .ci/run` with an
-empty HOME, 2026-12-20). `signoff run signoff/adc.toml` ended SIGNOFF OPEN with 27 of 30
-items met and only the three model rows open, and `signoff run signoff/main_dac_array.toml`
-and `signoff run signoff/crossed.toml` ended SIGNOFF PASS. An earlier clean-clone run of
-commit 28b67aa, whose circuits and benches are the same, gave the same figures. "Schematic" means every analog block as a hand-written transistor netlist
-with estimated wire loads, except the main DAC array, which is drawn and enters every run as
-its extracted netlist (capacitance only). The logic runs inside ngspice through d_cosim and
-draws no current there; its share of DVDD is about 19 uA at 1.8 V, an OpenSTA estimate from
-the routed netlist with simulated activity.
+All figures below come from the clean-clone CI run of commit 4cf247c (`bash .ci/run` with an
+empty HOME, 2026-12-20). `signoff run` ended SIGNOFF PASS on all three configurations:
+`signoff/adc.toml` (33 of 33 rows met, 3 of 3 faults caught), `signoff/main_dac_array.toml` and
+`signoff/crossed.toml`.
+"Model" means the real-number model with its parameters from the block runs of the same corner
+and mismatch sample. "Schematic" means a block bench on the block's hand-written transistor
+netlist with estimated wire loads. "Transistors, array extracted" means a bench of the
+modulator or of the bias with every analog block as such a netlist, except the main DAC array,
+which is drawn and enters every run as its extracted netlist (capacitance only). The logic runs inside ngspice through d_cosim
+and draws no current there; its share of DVDD is about 19 uA at 1.8 V, an OpenSTA estimate from
+the routed netlist with simulated activity. The datasheet's table (`doc/results_table.rst`) is
+written from the same run by `doc/results_table.py`.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| sndr | >= 68 dB | not measured | | model | pending: model not built |
-| dynamic_range | >= 78 dB | not measured | | model | pending: model not built |
-| peak_sndr (stretch) | >= 72 dB | not measured | | model | printed, gates nothing |
-| jitter_loss (stretch) | <= 2 dB | not measured | | model | printed, gates nothing |
+| sndr | >= 68 dB | 77.7 dB | ss_hot sample 2 | model | met |
+| dynamic_range | >= 78 dB | 81.9 dB | ss_hot sample 2 | model | met |
+| peak_sndr (stretch) | >= 72 dB | 80.4 dB | ss_hot sample 2 | model | stretch, met |
+| jitter_loss (stretch) | <= 2 dB | 8.06 dB | ff_cold sample 2 | model | stretch, not met |
 | dac_unit_sigma | <= 0.2 % | 0.107 % | tt, mean of 10 samples | extracted array | met |
 | ota1_dm_gain | >= 60 dB | 74.4 dB | ss_hot | schematic | met |
 | ota1_dm_pm | >= 60 deg | 74.7 deg | ff_cold | schematic | met |
@@ -73,38 +79,55 @@ the routed netlist with simulated activity.
 | ota2_dm_pm | >= 60 deg | 85.1 deg | ff_cold | schematic | met |
 | ota2_cm_gain | >= 60 dB | 79.5 dB | ss_hot | schematic | met |
 | ota2_cm_pm | >= 60 deg | 73.6 deg | ff_cold | schematic | met |
-| bias_pm | >= 60 deg | 69.3 deg | ff_cold | schematic, array extracted | met |
-| bias_startup | <= 20 us | 17.8 us | ss_hot | schematic, array extracted | met |
-| dc_mean_tt | <= 2 % FS | 0.028 % FS | tt, +0.25 FS | schematic, array extracted | met |
-| dc_mean | <= 2 % FS | 0.25 % FS | ss_cold, -0.25 FS | schematic, array extracted | met |
-| supply_current | <= 0.7 mA | 0.344 mA | tt | schematic, array extracted | met |
-| model_agreement | <= 1 % FS | not measured | | model | pending: model not built |
-| logic_failures | 0 | 0 | 20,000 cycles | RTL | met |
-| logic_cycles | >= 10,000 | 20,000 | | RTL | met |
-| logic_reset | 0 bits | 0 | Icarus | RTL | met |
-| flow_violations | 0 | 0 | | routed netlist | met |
-| setup_slow | >= 0 ns | 8.32 ns | ss 100 C 1.60 V | routed netlist | met |
-| hold_slow | >= 0 ns | 0.29 ns | | routed netlist | met |
-| setup_fast | >= 0 ns | 9.47 ns | ff -40 C 1.95 V | routed netlist | met |
-| hold_fast | >= 0 ns | 0.08 ns | | routed netlist | met |
+| bias_pm | >= 60 deg | 69.3 deg | ff_cold | transistors, array extracted | met |
+| bias_startup | <= 20 us | 17.8 us | ss_hot | transistors, array extracted | met |
+| dc_mean_tt | <= 2 % FS | 0.028 % FS | tt +0.25 FS | transistors, array extracted | met |
+| dc_mean | <= 2 % FS | 0.252 % FS | ss_cold -0.25 FS | transistors, array extracted | met |
+| supply_current | <= 0.7 mA | 0.344 mA | tt -0.25 FS | transistors, array extracted | met |
+| model_agreement | <= 1 % FS | 0.81 % FS | ss_cold -0.25 FS | model against transistors, array extracted | met |
+| logic_failures | <= 0 mismatches | 0 mismatches | tt | RTL | met |
+| logic_cycles | >= 10,000 cycles | 20,000 cycles | tt | RTL | met |
+| logic_reset | <= 0 bits | 0 bits | tt | RTL | met |
+| flow_violations | <= 0 violations | 0 violations | tt | routed netlist | met |
+| setup_slow | >= 0 ns | 8.32 ns | tt | routed netlist | met |
+| hold_slow | >= 0 ns | 0.286 ns | tt | routed netlist | met |
+| setup_fast | >= 0 ns | 9.47 ns | tt | routed netlist | met |
+| hold_fast | >= 0 ns | 0.0785 ns | tt | routed netlist | met |
 
-The project adds five rows of its own.
+The project adds rows of its own.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| railed_recovery | <= 32 clocks | 9 clocks | ff_cold, negative rail | schematic, array extracted | met |
-| railed_mean | <= 2 % FS | 0.048 % FS | ss_hot, positive rail | schematic, array extracted | met |
-| int1_noise | <= 15 uV rms | 12.2 uV rms | ss_hot | schematic, .noise estimate | met |
 | comparator_offset | <= 10 mV | 6.72 mV | tt, sigma of 10 samples | schematic | met |
-| ota1_offset | within +-6 mV | +1.43 mV | tt, mean + 3 sigma of 10 samples | schematic | met |
+| ota1_offset | -6 to 6 mV | 1.43 mV | tt, 3sigma of 10 samples | schematic | met |
+| railed_recovery | <= 32 clocks | 9 clocks | ff_cold, negative rail | transistors, array extracted | met |
+| railed_mean | <= 2 % FS | 0.0477 % FS | ss_hot, positive rail | transistors, array extracted | met |
+| replica_pm | >= 60 deg | 61.5 deg | ff_cold | transistors, array extracted | met |
+| driver_pm | >= 60 deg | 65.5 deg | ff_cold | transistors, array extracted | met |
+| int1_noise | <= 15 uV rms | 12.2 uV rms | ss_hot | transistors, array extracted, .noise estimate | met |
+| model_recovery | <= 16 clocks | 15 clocks | ff_cold sample 1 | model | met |
 
-The ota1_offset budget is 0.5 % FS of the dc_mean limit's 2 % FS (`doc/notes/ota.rst`). The
-railed runs start both integrators at 1.2 V differential with zero input. Every corner left
-the rails after 5 to 9 clocks in that run. Three planted faults were caught: a unit selection
-off by one in the logic (19,789 mismatches), ota2's Miller capacitors at a quarter of their
-area (ota2_dm_pm 48.9 deg at ff_cold), and a missing via2 on the array's cascode gate strap
-(LVS). Block figures that no row holds (comparator decision time and kickback, quantizer
-thresholds, summing-node pole, bias currents) are in the block notes of `doc/notes/`.
+SNDR is measured on a coherent -3 dBFS tone at 1015.625 Hz (13 bins of a 2^15 record) with
+2 ns rms clock jitter, each sample's DAC and comparator mismatch and the first integrator's
+`.noise` density. Dynamic range is the power of a full-scale sine over the in-band noise and
+distortion of a -60 dBFS tone under the same conditions. The jitter_loss stretch row is not
+met: the split loop loses 1.3 to 8.1 dB from 0 to 2 ns, because with the loop's present NTF the
+main DAC's jitter sets the floor near -81 dBFS, as the architecture's study foresaw. It is
+printed and gates nothing. The ota1_offset budget is 0.5 % FS of the dc_mean limit's 2 % FS
+(`doc/notes/ota.rst`). The railed runs start both integrators at 1.2 V differential with zero
+input. Four planted faults were caught: a unit selection off by one in the logic, ota2's Miller
+capacitors at a quarter of their area (ota2_dm_pm), a missing via2 on the array's cascode gate
+strap (LVS), and the fast DAC's second-integrator branch at half its width, which the block
+characterisation carries into the model (sndr 21.6 to 56.8 dB over the eight runs). Block figures that no row holds
+(comparator decision time and kickback, quantizer thresholds, summing-node pole, bias
+currents) are in the block notes of `doc/notes/`.
+
+Two items stay open on `signoff/pending`, and no signoff item rests on them. The ngspice
+decks' own measurements (mean code, loop gain and phase margin, settle time, integrated noise)
+have no committed test on a signal with a known answer, while the spectral code and the model
+scripts have theirs (`tests/spectrum/`, `tests/model/`). The logic's DVDD share is an OpenSTA
+estimate, because an ngspice run of its synthesized netlist of kit cells did not reach its
+first time step in 25 minutes.
 
 ## Model
 
@@ -129,8 +152,22 @@ cells include, which signoff wrote for the same run.
 
 ## Records outside CI
 
-These runs use the make targets named below on the tree of commit 28b67aa (2026-12-20, the
-same circuits and benches as 588e2e9), with the main DAC array extracted and everything else as schematic. The power-up runs used the
+Jitter tolerance (`make plots`, on the tree of commit 4cf247c, 2026-12-20, model at tt): SNDR of
+a -3 dBFS tone against rms clock jitter for the split loop and for the same model with the FIR
+bypassed, so that the main DAC takes four times the ones count (the conventional loop). The
+dissertation reports about 10 dB of jitter tolerance from its low-pass; this design gains
+10.1 dB at 2 ns and 12.1 dB at 4 ns, and keeps 68 dB up to 10.6 ns against 2.4 ns
+(`doc/sndr_jitter.png`).
+
+| Jitter | 0 | 1 ns | 2 ns | 4 ns | 8 ns | 12 ns |
+|---|---|---|---|---|---|---|
+| split loop | 84.2 dB | 82.8 dB | 80.0 dB | 75.8 dB | 69.9 dB | 66.3 dB |
+| conventional loop | 85.1 dB | 74.9 dB | 69.9 dB | 63.7 dB | 56.8 dB | 54.1 dB |
+
+The transistor runs below use the make targets named with them on the tree of commit 28b67aa
+(2026-12-20, the same modulator circuits and benches as 588e2e9 and 4cf247c; bias_startup has
+since been shortened and the bias_driver_loop bench added), with the main DAC array extracted
+and everything else as schematic. The power-up runs used the
 `signoff sim` command of `make powerup` with their own output folder.
 
 Recovery from railed integrators at ff_cold, zero input (`make recovery`). The loop leaves the
@@ -238,27 +275,32 @@ Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK
 
 ## CI time by bench
 
-From the last clean-clone CI run, of commit 0c0429a, on 8 cores with nothing else running,
-where `signoff run` used 8 jobs. `make test` took 17.1 minutes of wall time and 112.2
+From the last clean-clone CI run, of commit 4cf247c, on 8 cores with nothing else running,
+where `signoff run` used 8 jobs. `make test` took 17.5 minutes of wall time and 105.3
 CPU-minutes (user plus system time of `.ci/run`, as `time` reported it). Each ngspice run is
-single-threaded and had a core of its own, so its run time stands for its CPU time. Its
-figures equal those of the run of 588e2e9 above, which took 15.2 minutes and 103.5
-CPU-minutes, so the CPU time varies by about 8 % between identical runs.
+single-threaded and had a core of its own, so the run time of each run, taken from its
+folder's file times, stands for its CPU time. Identical runs have varied by about 8 %.
 
 | Bench | Runs | Longest run | CPU-minutes |
 |---|---|---|---|
-| modulator_railed | 8 (4 corners x 2 rails) | 6.5 min | 48.5 |
-| modulator_dc | 8 (4 corners x 2 inputs) | 5.7 min | 43.0 |
-| bias_startup | 4 | 1.9 min | 7.2 |
-| int1_noise | 4 | 0.8 min | 2.5 |
-| comparator | 10 samples at tt | 0.3 min | 2.3 |
-| bias_loop | 4 | 0.4 min | 1.4 |
-| dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, faults | 46 | under 0.1 min | 1.3 |
-| flow, logic bench, builds, layout, DRC, LVS, extraction | | | 6.1 |
-| total | | | 112.2 |
+| modulator_railed | 8 (4 corners x 2 rails) | 6.0 min | 44.9 |
+| modulator_dc, with the model agreement post script | 8 (4 corners x 2 inputs) | 4.9 min | 37.5 |
+| model | 8 (4 corners x 2 samples) | 0.5 min | 3.5 |
+| fault fast_dac_branch_half_width (model bench again) | 8 | 0.6 min | 4.2 |
+| flow | 1 | 3.9 min | 3.9 |
+| bias_startup | 4 | 0.7 min | 2.6 |
+| int1_noise | 4 | 0.7 min | 2.2 |
+| comparator | 10 samples at tt | 0.2 min | 1.8 |
+| bias_loop | 4 | 0.3 min | 1.1 |
+| bias_driver_loop | 4 | 0.4 min | 1.0 |
+| dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, logic, the other two faults | 51 | under 0.1 min | 1.2 |
+| builds (logic, model), spectral and model tests, layout, DRC, LVS, extraction | | | 1.4 |
+| total | | | 105.3 |
 
-The total leaves 8 to 16 CPU-minutes under the 120 that let CI end within an hour on two
-cores. The two whole-modulator benches take four fifths of it.
+The total leaves about 15 CPU-minutes under the 120 that let CI end within an hour on two
+cores. The two whole-modulator benches take four fifths of it. bias_startup now ends at 70 us
+instead of 150 us: runs of both lengths at the four corners gave settling times within
+0.03 us of each other, and the change paid for the model bench.
 
 ## Layout of the repository
 
