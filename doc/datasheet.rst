@@ -148,7 +148,10 @@ first integrator from ``.noise``.
 Dynamic range is the power of a full-scale sine over the in-band noise and distortion of a
 record with a -60 dBFS tone at the same frequency, with 2 ns rms jitter, measured in the same
 way. Peak SNDR is the larger SNDR of tones at -3 and -1 dBFS. Jitter loss is the
-SNDR at -3 dBFS with no jitter less that with 2 ns rms.
+SNDR at -3 dBFS with no jitter less that with 2 ns rms. That stretch row is not met: the
+split loop loses 1.3 to 8.1 dB over the corners and samples of the CI run, because with this
+noise transfer function the main DAC's jitter still sets the floor near -81 dBFS. It is
+printed and gates nothing.
 
 Supply current
 --------------
