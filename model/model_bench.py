@@ -56,10 +56,7 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     params = work / "params.txt"
     subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), str(params)], check=True)
-    swing = {}
-    for line in params.read_text().splitlines():
-        name, value = line.split()
-        swing[name] = float(value)
+    measured = dict(line.split() for line in params.read_text().splitlines())
 
     # headline figures at 2 ns rms jitter
     records = {level: tone_record(work, params, level, JITTER, f"tone_{level:g}dbfs") for level in LEVELS}
@@ -82,7 +79,7 @@ def main():
         for sign2, name2 in ((1, "p"), (-1, "n")):
             name = f"railed_{name1}{name2}"
             codes = run_model(work, name, params, clocks=RECOVERY_WINDOW,
-                              x1_init=sign1 * swing["ota1_swing"], x2_init=sign2 * swing["ota2_swing"],
+                              x1_init=sign1 * float(measured["ota1_swing"]), x2_init=sign2 * float(measured["ota2_swing"]),
                               jitter_rms=JITTER, jitter_seed=1, noise_seed=1)
             recovery[name] = clocks_railed(codes, 2)
 

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spectrum  # noqa: E402
+import model_bench  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "build" / "model" / "obj" / "model_tb"
+ROOT = model_bench.ROOT
+MODEL = model_bench.MODEL
 
 # the deck averages the codes registered at falling edges 18 to 145 and starts the
 # integrators at x1 = kf2 u and x2 = (1 + k0 - c1 kf2) u / c2, 0.3 V a unit, u = 2 dc_fs
@@ -53,15 +53,9 @@ def main():
                    env=environment)
 
     # a transient has no device noise and an ideal clock, so neither has the model here
-    out = work / "model_codes.txt"
-    arguments = [str(MODEL), f"+model_params={params}", f"+out={out}", f"+clocks={FIRST_CODE + CODES + 1}",
-                 f"+dc_fs={dc_fs:.9g}", f"+x1_init={X1_PER_FS * dc_fs:.9g}", f"+x2_init={X2_PER_FS * dc_fs:.9g}",
-                 "+jitter_rms=0", "+noise_on=0"]
-    result = subprocess.run(arguments, cwd=work, capture_output=True, text=True)
-    (work / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit("model_dc: model run failed, see model.log")
-    codes = spectrum.read_codes(out)
+    codes = model_bench.run_model(work, "model", params, clocks=FIRST_CODE + CODES + 1, dc_fs=f"{dc_fs:.9g}",
+                                  x1_init=f"{X1_PER_FS * dc_fs:.9g}", x2_init=f"{X2_PER_FS * dc_fs:.9g}",
+                                  jitter_rms=0, noise_on=0)
     if codes.size < FIRST_CODE + CODES:
         sys.exit(f"model_dc: model wrote {codes.size} codes, {FIRST_CODE + CODES} needed")
     model_mean = float(np.mean(codes[FIRST_CODE:FIRST_CODE + CODES]))

@@ -412,6 +412,13 @@ module oursplitloopadc_model (
         started = 1'b1;
     endtask
 
+    // every clock edge: the simulator's time, the first edge's start and an input sample
+    task automatic clock_edge(output real t);
+        t = $realtime * 1e-15;
+        if (!started) start(t);
+        take_input_sample(t);
+    endtask
+
     task automatic take_input_sample(input real t);
         vin_t[0] = vin_t[1];
         vin_v[0] = vin_v[1];
@@ -424,9 +431,7 @@ module oursplitloopadc_model (
     // rising edge: the last falling edge's DAC switch, then this edge's sampling waits
     always @(posedge clk) begin
         real t, deviation;
-        t = $realtime * 1e-15;
-        if (!started) start(t);
-        take_input_sample(t);
+        clock_edge(t);
         if (switch_due) begin
             advance(t_switch_due, 0);
             set_dacs();
@@ -441,9 +446,7 @@ module oursplitloopadc_model (
     // falling edge: the comparators decide on the last rising edge, the logic registers
     always @(negedge clk) begin
         real t, deviation;
-        t = $realtime * 1e-15;
-        if (!started) start(t);
-        take_input_sample(t);
+        clock_edge(t);
         if (sample_due) begin
             advance(t_sample_due, 1);
             vs_sampled = vs;
