@@ -4,6 +4,8 @@ SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_SIM := signoff sim signoff/adc.toml
 
+# the included logic rules come first, so the main job is named as the default here
+.DEFAULT_GOAL := all
 -include rtl/logic.mk
 
 .PHONY: all test modulator signoff recovery tolerance noise quantizer clean
@@ -11,11 +13,11 @@ SIGNOFF_SIM := signoff sim signoff/adc.toml
 # main job: the modulator at the typical corner, +0.25 FS
 all: modulator
 
-modulator: logic-so
+modulator: logic-so model-bin layout
 	$(SIGNOFF_SIM) modulator_dc --corner tt --at dc_fs=0.25
 	@grep -h "^codes" build/signoff/adc.sim.modulator_dc/spec/modulator_dc/*/run.log | head -n 4
 
-test: logic-so model-bin spectrum-test model-test layout cells-rebuilt signoff
+test: logic-so model-bin spectrum-test model-test measurement-test layout cells-rebuilt signoff
 
 signoff: logic-so model-bin layout cells-rebuilt
 	@status=0; for config in $(CONFIGS); do \
@@ -28,7 +30,7 @@ signoff: logic-so model-bin layout cells-rebuilt
 MODEL_SOURCES := model/oursplitloopadc_model.sv model/model_tb.sv rtl/adc_logic.sv
 MODEL_BIN := build/model/obj/model_tb
 
-.PHONY: model-bin spectrum-test model-test
+.PHONY: model-bin spectrum-test model-test measurement-test
 model-bin: $(MODEL_BIN)
 
 # Verilator would unroll the model's matrix loops into 14 MB of C++ and take 8 minutes
@@ -45,6 +47,10 @@ spectrum-test:
 model-test: model-bin
 	python3 -m unittest discover -s tests/model
 
+# the ngspice decks' own measurements on signals with known answers
+measurement-test:
+	python3 -m unittest discover -s tests/measurements
+
 # datasheet curves from the model at the typical corner: SNDR against jitter for the split and the
 # conventional loop, SNDR against level, the -3 dBFS spectrum
 .PHONY: curves
@@ -60,18 +66,33 @@ plots: curves
 	python3 doc/plots.py build/curves build/plots/bias
 
 # railed integrators at the low-RC corner, the four sign combinations of x1 and x2, zero input
-recovery: logic-so
+recovery: logic-so layout
 	$(SIGNOFF_SIM) modulator_railed --corner ff_cold --at dc_fs=0 --at rail=1,-1 --at x2sign=1,-1
 	@grep -h "^codes" build/signoff/adc.sim.modulator_railed/spec/modulator_railed/*/run.log
 
+# transistor spectrum at ss_cold: a coherent -3 dBFS tone at 5625 Hz, 4096 codes after 64 to
+# settle, and the model on the same stimulus with jitter and noise off (about 2.5 CPU-hours on
+# one core; outside CI)
+.PHONY: tone-spectrum
+tone-spectrum: logic-so model-bin layout
+	$(SIGNOFF_SIM) modulator_tone --corner ss_cold --at dc_fs=0 --out build/tone
+	@grep -h "^transistor_\|^model_\|^tone_hz" build/tone/spec/modulator_tone/*/post.log
+
+# the DC run at ss_cold and +0.25 FS run on for 256 codes past its window, whose mean must match
+# the settled mean; the window and settled means are printed from the codes
+.PHONY: settled
+settled: logic-so layout
+	$(SIGNOFF_SIM) modulator_dc_long --corner ss_cold --at dc_fs=0.25 --at extra=256 --out build/settled
+	python3 scripts/settled_mean.py build/settled/spec/modulator_dc_long/*/run.log
+
 # power-up: supplies ramped over 10 us, reset released 25 us after the start, at the slow and fast corners
 .PHONY: powerup
-powerup: logic-so
+powerup: logic-so layout
 	$(SIGNOFF_SIM) modulator_powerup --corner ss_cold,ff_cold --at dc_fs=0,0.25 -j 2
 	@grep -H "^codes\|^mean_error_pct\|^rail_clocks\|^ota1_pair_min" build/signoff/adc.sim.modulator_powerup/spec/modulator_powerup/*/run.log
 
 # solver tolerance: the DC run at tt and ff_cold with reltol 1e-4 instead of 2e-3
-tolerance: logic-so
+tolerance: logic-so model-bin layout
 	$(SIGNOFF_SIM) modulator_dc --corner tt,ff_cold --at dc_fs=0.25 --at solver_reltol=1e-4
 	@grep -h "^reltol\|^mean_code\|^mean_error" build/signoff/adc.sim.modulator_dc/spec/modulator_dc/*/run.log
 
@@ -86,7 +107,7 @@ quantizer:
 
 # offsets and one modulator DC run over fixed-seed mismatch samples, typical corner
 .PHONY: mismatch
-mismatch: logic-so
+mismatch: logic-so model-bin layout
 	$(SIGNOFF_SIM) comparator ota1_offset --corner tt --samples 10 -j 2 --out build/mismatch/offsets
 	$(SIGNOFF_SIM) modulator_dc --corner tt --samples 2 --at dc_fs=0.25 -j 2 --out build/mismatch/modulator
 	@grep -H "^mean_error_pct" build/mismatch/modulator/spec/modulator_dc/*/run.log

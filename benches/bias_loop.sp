@@ -21,19 +21,10 @@ end
 echo "iref_ua = $&iref_ua"
 ac dec 50 10 1g
 let h = v(xdut.x)/v(vcm)
-let t = h/(1 - h)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-let fu = 0
-let phu = -1e3
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph at=$&fu
-let pm_deg = 180 + phu
-if fu <= 0
-  let pm_deg = -999
-end
-let t0 = tmag[0]
-echo "dc loop gain $&t0, unity gain at $&fu Hz"
-echo "pm_deg = $&pm_deg"
+let loop_gain = h/(1 - h)
+let loop_from = 0
+.include "$ROOT/benches/measure/loop_margin.spice"
+echo "loop gain $&loop_gain_db dB at 10 Hz, unity gain at $&loop_fu_hz Hz"
+echo "pm_deg = $&loop_pm_deg"
 .endc
 .end

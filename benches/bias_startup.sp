@@ -19,37 +19,22 @@ tran 5n 70u 0 20n
 let tramp = 10e-6
 
 * reference, main DAC full scale and fast DAC full scale (both branches, sinks added back)
-let iref = @r.xdut.xrref.x0.rbody[i]
-let imain = i(vvgp) + i(vvgn)
-let ifast = i(vsp) + i(vsn) + i(vvg2p) + i(vvg2n) + @r.xfast.xrkp0.x0.rbody[i] + @r.xfast.xrkn0.x0.rbody[i]
-let n = length(iref)
+let ref = @r.xdut.xrref.x0.rbody[i]
+let main = i(vvgp) + i(vvgn)
+let fast = i(vsp) + i(vsn) + i(vvg2p) + i(vvg2n) + @r.xfast.xrkp0.x0.rbody[i] + @r.xfast.xrkn0.x0.rbody[i]
+let n = length(ref)
 * currents against time for the datasheet's power-up plot
-wrdata bias_currents.txt iref imain ifast
+wrdata bias_currents.txt ref main fast
 
-* settling of each, last time outside 1 % of the value at the end of the run
-let iref_end = iref[n-1]
-let err = abs(iref - iref_end) / iref_end
-let tlast = 1
-meas tran tlast when err=0.01 cross=last
-let settle_ref_us = (tlast - tramp) * 1e6
-let imain_end = imain[n-1]
-let err = abs(imain - imain_end) / imain_end
-let tlast = 1
-meas tran tlast when err=0.01 cross=last
-let settle_main_us = (tlast - tramp) * 1e6
-let ifast_end = ifast[n-1]
-let err = abs(ifast - ifast_end) / ifast_end
-let tlast = 1
-meas tran tlast when err=0.01 cross=last
-let settle_fast_us = (tlast - tramp) * 1e6
-
-let settle_ref_us = max(settle_ref_us, 0)
-let settle_main_us = max(settle_main_us, 0)
-let settle_fast_us = max(settle_fast_us, 0)
-let settle_us = max(max(settle_ref_us, settle_main_us), settle_fast_us)
-if (iref_end < 1e-6) | (imain_end < 1e-6) | (ifast_end < 1e-6)
-  let settle_us = 999
-end
+* settling of each from the end of the ramp, to 1 % of its value at the end of the run
+let settle_from = tramp
+let settle_band = 0.01
+let settle_floor = 1e-6
+set settle_names = ( ref main fast )
+.include "$ROOT/benches/measure/settle_time.spice"
+let iref_end = ref[n-1]
+let imain_end = main[n-1]
+let ifast_end = fast[n-1]
 
 * full scale against 0.6 V / Rin, Rin matched to the reference resistor
 let vx_end = v(xdut.x)[n-1]
@@ -59,7 +44,7 @@ let fast_ratio = ifast_end / imain_end
 
 * main DAC full scale 20 us after the ramp
 let t20 = tramp + 20e-6
-meas tran imain20 find imain at=$&t20
+meas tran imain20 find main at=$&t20
 let main_fs_20us_pct = 100 * (imain20 / imain_end - 1)
 
 let isup = 0
@@ -72,10 +57,6 @@ let iref_ua = iref_end * 1e6
 let main_fs_ua = imain_end * 1e6
 let fast_fs_ua = ifast_end * 1e6
 echo "supply current with the loads $&isup_ua uA"
-echo "ref_settle_us = $&settle_ref_us"
-echo "main_settle_us = $&settle_main_us"
-echo "fast_settle_us = $&settle_fast_us"
-echo "settle_us = $&settle_us"
 echo "iref_ua = $&iref_ua"
 echo "main_fs_ua = $&main_fs_ua"
 echo "main_fs_err_pct = $&main_fs_err_pct"

@@ -56,59 +56,29 @@ xdut inp inn refp refn clk outp outn vdd 0 comparator
 
 .save v(vdd) v(clk) v(inp) v(inn) v(refp) v(refn) v(outp) i(vsup)
 
+* Every run resets the circuit, which drops options set in the control section.
+.option klu method=gear reltol=1e-5
+
 .control
 set num_threads=1
-option klu
-option method=gear reltol=1e-5
 let tclk = 390.625e-9
 
-* Offset by bisection over a DC input, ten steps of four clocks over +-50 mV. Each
-* step decides from the fourth clock. The options are set again after every reset,
-* because reset drops them.
-let lo = -50e-3
-let hi = 50e-3
-let step = 0
-while step < 10
-  let mid = (lo + hi)/2
-  set midv = "$&mid"
-  alterparam vstep = 0
-  alterparam vos = $midv
-  reset
-  option klu
-  option method=gear reltol=1e-5
-  tran 0.2n 1.5625u 0 0.5n
-  let hv = v(vdd)[0]/2
-  let last = 0
-  let before = 0
-  let tend = 4*tclk - 1e-9
-  meas tran last find v(outp) at=$&tend
-  let tend = 3*tclk - 1e-9
-  meas tran before find v(outp) at=$&tend
-  if last > hv
-    let hi = mid
-  else
-    let lo = mid
-  end
-  if abs(last - before) > hv
-    echo "step $&step: the last two decisions differ at $&mid V"
-  end
-  let step = step + 1
-end
-let vos = (lo + hi)/2
-let offset_mv = vos*1e3
-if abs(vos) > 49e-3
-  echo "offset outside +-50 mV"
-  let offset_mv = 999
-end
-set offset = "$&offset_mv"
-set vosv = "$&vos"
+* offset by bisection over a DC input, each step deciding from the fourth clock
+alterparam vstep = 0
+set offset_param = vos
+set offset_out = outp
+set offset_supply = vdd
+let offset_tstep = 0.2e-9
+let offset_tstop = 4*tclk
+let offset_tmax = 0.5e-9
+let offset_decide_at = 4*tclk - 1e-9
+let offset_check_at = 3*tclk - 1e-9
+.include "$ROOT/benches/measure/offset_bisection.spice"
 
-* the rest at +-5 mV about this sample's own offset, options again after reset
+* the rest at +-5 mV about this sample's own offset
 alterparam vstep = 2.5m
-alterparam vos = $vosv
+alterparam vos = $offset_vos
 reset
-option klu
-option method=gear reltol=1e-5
 tran 0.2n 6.6u 0 0.5n
 let tclk = 390.625e-9
 let hv = v(vdd)[0]/2
@@ -176,7 +146,6 @@ while k < 10
 end
 let kickback_mv = kick*1e3
 
-echo "offset_mv = $offset"
 echo "decision_ns = $&decision_ns"
 echo "kickback_mv = $&kickback_mv"
 echo "supply_ua = $&supply_ua"

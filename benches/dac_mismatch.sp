@@ -39,45 +39,9 @@ vm27 d27 0 0.62
 .control
 set num_threads=1
 op
-let units = vector(28)
-let units[0] = i(vm0)
-let units[1] = i(vm1)
-let units[2] = i(vm2)
-let units[3] = i(vm3)
-let units[4] = i(vm4)
-let units[5] = i(vm5)
-let units[6] = i(vm6)
-let units[7] = i(vm7)
-let units[8] = i(vm8)
-let units[9] = i(vm9)
-let units[10] = i(vm10)
-let units[11] = i(vm11)
-let units[12] = i(vm12)
-let units[13] = i(vm13)
-let units[14] = i(vm14)
-let units[15] = i(vm15)
-let units[16] = i(vm16)
-let units[17] = i(vm17)
-let units[18] = i(vm18)
-let units[19] = i(vm19)
-let units[20] = i(vm20)
-let units[21] = i(vm21)
-let units[22] = i(vm22)
-let units[23] = i(vm23)
-let units[24] = i(vm24)
-let units[25] = i(vm25)
-let units[26] = i(vm26)
-let units[27] = i(vm27)
-let mu = mean(units)
-let dev = units - mu
-let sigma = sqrt(mean(dev * dev) * 28 / 27)
-let unit_sigma = 100 * sigma / mu
-let unit_ua = 1e6 * mu
-if unit_ua < 0.3
-  echo "dac_mismatch: unit current $&unit_ua uA, array not biased"
-  quit 1
-end
-echo "unit_sigma_pct = $&unit_sigma"
-echo "unit_current_ua = $&unit_ua"
+let unit_count = 28
+set unit_source = vm
+let unit_floor = 0.3e-6
+.include "$ROOT/benches/measure/unit_sigma.spice"
 .endc
 .end

@@ -63,7 +63,7 @@ iocn 0 x1n dc 0 ac 0
 xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias2 vdd2 0 int2
 xsum x1p x1n x2p x2n sp sn vcm 0 summer
 vselh selh 0 {vdd}
-xfast ibias3 selh selh selh selh 0 0 0 sp sn vg2p vg2n vdd2 0 fast_dac
+xfast ibias3 selh selh selh selh 0 0 0 vdd2 sp sn vg2p vg2n vdd2 0 fast_dac
 
 .control
 set num_threads=1
@@ -141,93 +141,52 @@ setplot $pv
 let tv = -{$pv}.va1/{$pv}.vb1
 let ti = {$pi}.ir2/(0.5-{$pi}.ir2)
 let tdm = (tv*ti-1)/(tv+ti+2)
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
-let adm_db = db({$pv}.vo1/{$pv}.vb1)
+let adm = {$pv}.vo1/{$pv}.vb1
 
 * common-mode return ratio at the sense node, from the two excitations
 let tcm = -({$po}.d4/{$po}.x4)*({$pr}.x3/{$pr}.d3)
-let tcm_db = db(tcm)
-let tcm_ph = 180/pi*cph(tcm)
 
-* a measure that fails leaves these values
-let raw_dm_gain_db = -999
-let raw_gbw_hz = -999e6
-let raw_dm_cross_hz = -999e6
-let raw_dm_phase_deg = -999
-let raw_cm_gain_db = -999
-let raw_cm_cross_hz = -999e6
-let raw_cm_phase_deg = -999
-meas ac raw_dm_gain_db find adm_db at=1
-meas ac raw_gbw_hz when adm_db=0 fall=1 from=1e5
-meas ac raw_dm_cross_hz when tdm_db=0 fall=1 from=1e5
-meas ac raw_dm_phase_deg find tdm_ph when tdm_db=0 fall=1 from=1e5
-meas ac raw_cm_gain_db find tcm_db at=1
-meas ac raw_cm_cross_hz when tcm_db=0 fall=1 from=1e4
-meas ac raw_cm_phase_deg find tcm_ph when tcm_db=0 fall=1 from=1e4
+* amplifier gain and its unity-gain frequency
+let loop_gain = adm
+let loop_from = 1e5
+.include "$ROOT/benches/measure/loop_margin.spice"
+let dm_gain_db = loop_gain_db
+let gbw_mhz = loop_fu_hz/1e6
 
-* margins wrapped into (-180, 180]
-let dm_pm = raw_dm_phase_deg+180
-while dm_pm > 180
-  let dm_pm = dm_pm-360
-end
-while dm_pm <= -180
-  let dm_pm = dm_pm+360
-end
-if raw_dm_phase_deg < -900
-  let dm_pm = -999
-end
-let cm_pm = raw_cm_phase_deg+180
-while cm_pm > 180
-  let cm_pm = cm_pm-360
-end
-while cm_pm <= -180
-  let cm_pm = cm_pm+360
-end
-if raw_cm_phase_deg < -900
-  let cm_pm = -999
-end
-let gbw_mhz = raw_gbw_hz/1e6
+* differential loop
+let loop_gain = tdm
+let loop_from = 1e5
+.include "$ROOT/benches/measure/loop_margin.spice"
+let dm_pm = loop_pm_deg
+let fc_dm_mhz = loop_fu_hz/1e6
+let dm_gain_180_db = loop_gain_180_db
 
-* gain margins, for the log only
-let raw_dm_gain_180_db = -999
-let raw_cm_gain_180_db = -999
-if dm_pm > -900
-  let tdm_phn = tdm_ph-(raw_dm_phase_deg+180-dm_pm)
-  let raw_f180_hz = 0
-  meas ac raw_f180_hz when tdm_phn=-180 fall=1 from=$&raw_dm_cross_hz
-  if raw_f180_hz > 0
-    meas ac raw_dm_gain_180_db find tdm_db at=$&raw_f180_hz
-  end
-end
-if cm_pm > -900
-  let tcm_phn = tcm_ph-(raw_cm_phase_deg+180-cm_pm)
-  let raw_f180_hz = 0
-  meas ac raw_f180_hz when tcm_phn=-180 fall=1 from=$&raw_cm_cross_hz
-  if raw_f180_hz > 0
-    meas ac raw_cm_gain_180_db find tcm_db at=$&raw_f180_hz
-  end
-end
-let fc_dm_mhz = raw_dm_cross_hz/1e6
-let fc_cm_mhz = raw_cm_cross_hz/1e6
+* common-mode loop
+let loop_gain = tcm
+let loop_from = 1e4
+.include "$ROOT/benches/measure/loop_margin.spice"
+let cm_gain_db = loop_gain_db
+let cm_pm = loop_pm_deg
+let fc_cm_mhz = loop_fu_hz/1e6
+let cm_gain_180_db = loop_gain_180_db
 
 * every figure fails when the operating point was wrong
 if $opbad = 1
-  let raw_dm_gain_db = -999
+  let dm_gain_db = -999
   let dm_pm = -999
-  let raw_cm_gain_db = -999
+  let cm_gain_db = -999
   let cm_pm = -999
   let gbw_mhz = -999
   set supply_ua = "-999"
 end
 
-echo "dm_gain_db = $&raw_dm_gain_db"
+echo "dm_gain_db = $&dm_gain_db"
 echo "dm_pm_deg = $&dm_pm"
-echo "cm_gain_db = $&raw_cm_gain_db"
+echo "cm_gain_db = $&cm_gain_db"
 echo "cm_pm_deg = $&cm_pm"
 echo "gbw_mhz = $&gbw_mhz"
 echo "supply_ua = $supply_ua"
-echo "dm loop: crossover $&fc_dm_mhz MHz, loop gain at -180 degrees $&raw_dm_gain_180_db dB"
-echo "cm loop: crossover $&fc_cm_mhz MHz, loop gain at -180 degrees $&raw_cm_gain_180_db dB"
+echo "dm loop: crossover $&fc_dm_mhz MHz, loop gain at -180 degrees $&dm_gain_180_db dB"
+echo "cm loop: crossover $&fc_cm_mhz MHz, loop gain at -180 degrees $&cm_gain_180_db dB"
 .endc
 .end

@@ -32,20 +32,27 @@ idacp vdd2 vgp 6u
 idacn vdd2 vgn 6u
 xsink vgp vgn 0 main_dac_sink
 
-* DC feedback across C1, equal to Rin, so x1 stays within a few times the offset
-rfbp x1n vgp 50k
-rfbn x1p vgn 50k
+* DC feedback across C1, the differential part of a 50 kOhm resistor, so x1 stays within a
+* few times the offset. Resistors here would also pull the pins' common mode up with x1's,
+* and at ss the operating point then latched with x1 near vdd, the pins near 1 V and the
+* tail source out of saturation.
+gfbp vgp 0 x1p x1n 10u
+gfbn vgn 0 x1n x1p 10u
 
 * next stage at its balance point: vg2 and x2 held at VCM, fast DAC at the reset code
 xrc2 x1p x1n vg2p vg2n x2p x2n 0 int2_rc
 xsum x1p x1n x2p x2n sp sn vcm 0 summer
 vselh selh 0 {vdd}
-xfast ibias3 selh selh selh selh 0 0 0 sp sn vg2p vg2n vdd2 0 fast_dac
+xfast ibias3 selh selh selh selh 0 0 0 vdd2 sp sn vg2p vg2n vdd2 0 fast_dac
 vhold hold_src 0 0.6
 rhvp hold_src vg2p 10
 rhvn hold_src vg2n 10
 rhxp hold_src x2p 10
 rhxn hold_src x2n 10
+
+* The pins' difference is a few hundred uV on nodes at 0.6 V, finer than the default reltol
+* settles. At 1e-5 it no longer depends on the path ngspice takes to the operating point.
+.option reltol=1e-5
 
 .control
 set num_threads=1
@@ -69,16 +76,12 @@ alter idacn dc = $&idac
 * so the output must not be railed. The output common mode moves by tens of mV
 * with mismatch in the CMFB pair, so its window here is wider than in the loop bench.
 op
-let x1dm = v(x1p)-v(x1n)
-let cm_error = (v(x1p)+v(x1n))/2 - 0.6
-let offset_mv = (v(vgp)-v(vgn))*1e3
-let cm_error_mv = cm_error*1e3
-echo "op: x1dm = $&x1dm"
-if abs(cm_error) > 0.15 or abs(x1dm) > 0.3
-  echo "operating point out of range"
-  let offset_mv = 999
-end
-echo "offset_mv = $&offset_mv"
-echo "cm_error_mv = $&cm_error_mv"
+let pin_difference = v(vgp)-v(vgn)
+let pin_output = v(x1p)-v(x1n)
+let pin_common = (v(x1p)+v(x1n))/2 - 0.6
+let pin_output_max = 0.3
+let pin_common_max = 0.15
+echo "op: x1dm = $&pin_output"
+.include "$ROOT/benches/measure/pin_offset.spice"
 .endc
 .end

@@ -13,40 +13,43 @@ xsum x1p x1n x2p x2n sp sn vcm vss summer
 * quantizer
 xquant sp sn vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer
 
+* DAC retiming clock for both DACs' units
+xdacclk clk ckr vdd vss dac_clock
+
 * main DAC, unit k to vgn when selected
 xarray ib_dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 vdd vss main_dac_array
-xsw0 msel0 d0 vgp vgn vdd vss main_dac_switch
-xsw1 msel1 d1 vgp vgn vdd vss main_dac_switch
-xsw2 msel2 d2 vgp vgn vdd vss main_dac_switch
-xsw3 msel3 d3 vgp vgn vdd vss main_dac_switch
-xsw4 msel4 d4 vgp vgn vdd vss main_dac_switch
-xsw5 msel5 d5 vgp vgn vdd vss main_dac_switch
-xsw6 msel6 d6 vgp vgn vdd vss main_dac_switch
-xsw7 msel7 d7 vgp vgn vdd vss main_dac_switch
-xsw8 msel8 d8 vgp vgn vdd vss main_dac_switch
-xsw9 msel9 d9 vgp vgn vdd vss main_dac_switch
-xsw10 msel10 d10 vgp vgn vdd vss main_dac_switch
-xsw11 msel11 d11 vgp vgn vdd vss main_dac_switch
-xsw12 msel12 d12 vgp vgn vdd vss main_dac_switch
-xsw13 msel13 d13 vgp vgn vdd vss main_dac_switch
-xsw14 msel14 d14 vgp vgn vdd vss main_dac_switch
-xsw15 msel15 d15 vgp vgn vdd vss main_dac_switch
-xsw16 msel16 d16 vgp vgn vdd vss main_dac_switch
-xsw17 msel17 d17 vgp vgn vdd vss main_dac_switch
-xsw18 msel18 d18 vgp vgn vdd vss main_dac_switch
-xsw19 msel19 d19 vgp vgn vdd vss main_dac_switch
-xsw20 msel20 d20 vgp vgn vdd vss main_dac_switch
-xsw21 msel21 d21 vgp vgn vdd vss main_dac_switch
-xsw22 msel22 d22 vgp vgn vdd vss main_dac_switch
-xsw23 msel23 d23 vgp vgn vdd vss main_dac_switch
-xsw24 msel24 d24 vgp vgn vdd vss main_dac_switch
-xsw25 msel25 d25 vgp vgn vdd vss main_dac_switch
-xsw26 msel26 d26 vgp vgn vdd vss main_dac_switch
-xsw27 msel27 d27 vgp vgn vdd vss main_dac_switch
+xsw0 msel0 ckr d0 vgp vgn vdd vss main_dac_switch
+xsw1 msel1 ckr d1 vgp vgn vdd vss main_dac_switch
+xsw2 msel2 ckr d2 vgp vgn vdd vss main_dac_switch
+xsw3 msel3 ckr d3 vgp vgn vdd vss main_dac_switch
+xsw4 msel4 ckr d4 vgp vgn vdd vss main_dac_switch
+xsw5 msel5 ckr d5 vgp vgn vdd vss main_dac_switch
+xsw6 msel6 ckr d6 vgp vgn vdd vss main_dac_switch
+xsw7 msel7 ckr d7 vgp vgn vdd vss main_dac_switch
+xsw8 msel8 ckr d8 vgp vgn vdd vss main_dac_switch
+xsw9 msel9 ckr d9 vgp vgn vdd vss main_dac_switch
+xsw10 msel10 ckr d10 vgp vgn vdd vss main_dac_switch
+xsw11 msel11 ckr d11 vgp vgn vdd vss main_dac_switch
+xsw12 msel12 ckr d12 vgp vgn vdd vss main_dac_switch
+xsw13 msel13 ckr d13 vgp vgn vdd vss main_dac_switch
+xsw14 msel14 ckr d14 vgp vgn vdd vss main_dac_switch
+xsw15 msel15 ckr d15 vgp vgn vdd vss main_dac_switch
+xsw16 msel16 ckr d16 vgp vgn vdd vss main_dac_switch
+xsw17 msel17 ckr d17 vgp vgn vdd vss main_dac_switch
+xsw18 msel18 ckr d18 vgp vgn vdd vss main_dac_switch
+xsw19 msel19 ckr d19 vgp vgn vdd vss main_dac_switch
+xsw20 msel20 ckr d20 vgp vgn vdd vss main_dac_switch
+xsw21 msel21 ckr d21 vgp vgn vdd vss main_dac_switch
+xsw22 msel22 ckr d22 vgp vgn vdd vss main_dac_switch
+xsw23 msel23 ckr d23 vgp vgn vdd vss main_dac_switch
+xsw24 msel24 ckr d24 vgp vgn vdd vss main_dac_switch
+xsw25 msel25 ckr d25 vgp vgn vdd vss main_dac_switch
+xsw26 msel26 ckr d26 vgp vgn vdd vss main_dac_switch
+xsw27 msel27 ckr d27 vgp vgn vdd vss main_dac_switch
 xsink vgp vgn vss main_dac_sink
 
 * fast DAC into the summing node and the second integrator
-xfast ib_fast fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 sp sn vg2p vg2n vdd vss fast_dac
+xfast ib_fast fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 ckr sp sn vg2p vg2n vdd vss fast_dac
 
 * logic through d_cosim; comparator latches and clock in, kit buffers out
 abridge_in [rst_n clk q6 q5 q4 q3 q2 q1 q0] [d_rst_n d_clk d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] logic_in
@@ -93,6 +96,9 @@ xbf3 bf3 vss vss dvdd dvdd fsel3 sky130_fd_sc_hd__buf_1
 xbf4 bf4 vss vss dvdd dvdd fsel4 sky130_fd_sc_hd__buf_1
 xbf5 bf5 vss vss dvdd dvdd fsel5 sky130_fd_sc_hd__buf_1
 xbf6 bf6 vss vss dvdd dvdd fsel6 sky130_fd_sc_hd__buf_1
+
+* wire estimate, retiming clock line along the 35 units
+cwckr ckr vss 100f
 
 * wire estimates, DAC select and code routing from the logic
 cwm0 msel0 vss 20f

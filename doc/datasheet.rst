@@ -35,8 +35,11 @@ Block diagram
       main_sel[27:0], fast_sel[6:0]      data-weighted averaging, retiming on CLK fall
 
 The comparators decide on the rising clock edge. On the falling edge the logic counts the
-ones of the thermometer code (q, 0 to 7), registers the FIR code and switches both DACs, so
-the loop has half a clock of excess delay. The main DAC feeds the FIR code into the first
+ones of the thermometer code (q, 0 to 7), registers the FIR code and its unit selections, and a
+latch at every DAC unit takes its selection 2.4 to 5.4 ns later (ff_cold to ss_cold) from a delayed copy of the
+same edge, so the loop has half a clock of excess delay. Because each unit's two switch gates
+are written by one clocked event with the sides swapped, a unit moves the same charge when it
+turns on and when it turns off, whatever the logic's output delays. The main DAC feeds the FIR code into the first
 integrator and selects its units by data-weighted averaging, which shapes their mismatch.
 The fast DAC takes q directly. Its summing-node branch compensates the excess delay, and its
 second branch into the second integrator restores the loop around the FIR's clock of delay.
@@ -218,7 +221,9 @@ holds:
   sampled an aperture time ahead of the rising edge,
 - the project's own ``adc_logic`` RTL (ones count, FIR, data-weighted averaging),
 - the 28 main DAC unit currents and the fast DAC's seven summing and seven integrator branch
-  currents, each switching a DAC delay after the falling edge,
+  currents, switching a DAC delay after the falling edge, with each main unit's own step times
+  for turning on and for turning off and the fast DAC's two (the charge that a unit moves early
+  or late against the mean delay lands on its integrator at the switching event),
 - the first integrator's input-referred white and flicker noise and its input offset,
 - clock jitter on every sampling and every DAC edge, with the definition given under Ports.
 
@@ -230,7 +235,8 @@ code with that of the transistors in the same modulator_dc run at every corner.
 ``model/characterise.py`` makes the parameters at a corner and mismatch sample from the
 project's block subcircuits: the resistors and capacitors, each OTA's gain, unity-gain
 frequency and swing in its own loop, the DAC unit currents through the real bias, the
-thresholds of the quantizer with its ladder, the comparator aperture, the DAC delay, the noise
+thresholds of the quantizer with its ladder, the comparator aperture, the step time of every
+main DAC unit turning on and turning off and of one fast DAC unit, the noise
 densities from ``.noise`` and the first integrator's offset. It writes one ``name value`` line
 a parameter, in SI units, and a name that the file leaves out keeps the model's nominal value.
 The model bench leaves the file of each corner and sample in its run folder. For example,

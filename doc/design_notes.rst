@@ -255,6 +255,57 @@ Main DAC array layout
 - **li.5 at the tap strips.** The local interconnect ended flush with the contacts. It now
   extends 0.1 um past the contact at each end and 0.08 um on each side.
 
+DAC switching
+-------------
+
+**One direction a fifth of a nanosecond late.** The first driver made the steering pair's
+gates with two inverters in a chain, each with a strong pull-down and a weak pull-up, so the
+pair crossed low. Turning a unit on went through one fast edge and turning it off through a slow
+one, and the select buffer's own rise and fall delays came on top: at ss_cold the
+characterisation read the unit's step 1.318 ns after the clock edge one way and 1.106 ns the
+other. The model had averaged the two. Given both, it reads 71.7 dB instead of 79.6 at
+ss_cold, with the second harmonic at -72.9 dBc. The driver is now retimed at the unit by a latch
+on the two gates, written from a delayed clock edge, so both directions are one event with the
+sides swapped.
+
+**A latch that doubled the run time.** The first retimed driver had two clocked inverters with
+keepers and two gate drivers, 20 devices a unit. The directions then matched within 3 ps
+without mismatch, but a whole-modulator run took 1.6 times as long as before. A cross-coupled
+pair with clocked pull-downs does the same with 9 devices, and a run now takes about 1.3 times
+as long, from 1880 to 2398 time points over the same 31 clocks at tt.
+
+**A delay line that never switched.** The retiming clock's first delay line was three inverters
+of 4 um length. At ss_cold its first node took over 15 ns to swing and never settled within a
+10 ns phase of the probe clock. An RC of the kit's 50 kOhm res_high_po and a 50 fF MIM capacitor
+gives about 5 ns at ss_cold and holds the latches shut until the logic's outputs have settled
+(3.3 ns of margin at ss_cold).
+
+**Latches without an operating point.** With the clock high at time zero the latches are shut
+and the operating point may pick either state, or both switches off. The characterisation deck
+starts its clock low, so they are transparent, and gives node sets for the 35 latches and the
+delay line. Without them the operating point needed gmin stepping and took 40 s.
+
+**Every step of one event moved together.** Stepping all 28 units in two events gave the two
+groups of units opposite on-to-off differences of 70 ps at tt without mismatch: the time points
+fell differently about the two events. Each event has 14 units turning each way, so every
+step is now read against its own event's mean, and the units differ by under 1 ps at ss_cold
+without mismatch.
+
+**The fast DAC's summing branch does not step cleanly.** Its outputs hang on the summing node,
+which moves with the step, so the steered current missed its expected size by 2.3 %. The fast
+DAC's step is read on its second-integrator branch, whose outputs are held.
+
+**Mismatch skew at ss_cold.** With mismatch the units' on-to-off differences spread by 6 to
+30 ps (one sigma over the 28 units) at tt and 75 to 145 ps at ss_cold, and their mean over the
+array, which is what makes the second harmonic, reaches 39 ps in ss_cold sample 2 (-86.4 dBc on
+the model against the -90 dBc budget). Three drivers were tried at ss_cold with both samples:
+the clocked inverters with keepers (unit 0 alone, -21 and +37 ps), the cross-coupled latch
+(array mean 10 and 39 ps) and the same latch with write devices twice as wide and pull-ups of
+four times the area (4 and 34 ps). The spread hardly follows the latch's sizes, so its source is
+still open, and the budget stays on ``signoff/pending``. The model carries each unit's two
+times, and sndr holds 77.2 dB at that sample.
+
+
 Model
 -----
 

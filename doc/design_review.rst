@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the
 specification and the plan. A second reading of the plan added two cases
-(R1 and R2), and the review of the first cut on transistors added R3 to R7
-and the smaller findings S4 to S7. Each row gives the failing case, its severity, what was done and
+(R1 and R2), the review of the first cut on transistors added R3 to R7
+and the smaller findings S4 to S7, and the review of the complete design added R8 to R10 and S8
+and S9. Each row gives the failing case, its severity, what was done and
 the run that covers it. A finding whose part is not built yet says so, and its
 part stands on ``signoff/pending``.
 
@@ -176,6 +177,29 @@ part stands on ``signoff/pending``.
        0.006 % FS at tt and 0.034 % FS at ff_cold (+0.25 FS), below the
        0.1 % FS that would tighten the CI decks.
      - ``make tolerance`` (README).
+   * - R8
+     - The model averaged the main DAC unit's two switching directions into one delay. The
+       old driver stepped a unit 0.21 ns later one way than the other at ss_cold, which cost
+       7 dB of SNDR (second harmonic near -71 dBc) that no CI row could see.
+     - serious
+     - Each unit's gates are now written by a clocked latch at the unit (``cells/dac_driver.spice``)
+       from a delayed copy of the falling edge (``cells/dac_clock.spice``), so both directions are
+       one event with the sides swapped. The characterisation steps every main unit both ways
+       and one fast unit, and the model applies each unit's two times as charge at the
+       switching event. Without mismatch the directions differ by under 3 ps at every corner.
+       With mismatch the array's mean difference reaches 39 ps at ss_cold (-86.4 dBc on the
+       model against the -90 dBc budget, on ``signoff/pending``).
+     - ``sndr`` at every corner and both samples with the per-unit times (77.2 dB worst), the
+       planted fault ``dac_driver_pullup_long``, and the before-and-after table in the README.
+   * - R9
+     - The DC rows and the model agreement were read inside the start transient, so the
+       0.81 % FS disagreement at ss_cold was start-up, not a missing mechanism.
+     - serious
+     - Both integrators now start railed against the input, and the 128 codes are averaged
+       from the 27th falling edge, after the recovery and the virtual grounds' common-mode
+       transient. The model starts from the same railed state and averages the same codes.
+     - ``dc_mean``, ``model_agreement`` and ``railed_recovery`` in one ``modulator_dc`` run per
+       corner and input, and the 412-clock run of ``make settled`` at ss_cold (README).
    * - S4
      - The logic's reset state (code 14 with q1 = q2 = 4) was not a state of
        the FIR, so the first code after reset stepped by 2.

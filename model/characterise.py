@@ -14,9 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TCLK = 390.625e-9
 
-# d_cosim and dac_bridge between the falling clock edge and the select buffer's input
-LOGIC_DELAY = 0.4e-9
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -96,20 +93,26 @@ xbias vcm ib1 ib2 ibd ibf vdd 0 bias_gen
 vl1 vdd ib1 0.7
 vl2 vdd ib2 0.7
 
-* Main DAC at mid-scale, each unit through its switch into a held node. Unit 0's select
-* comes through the kit's buffer, as from the logic.
+* Main DAC at mid-scale, each unit through its switch into a held node. Every unit's select
+* comes through its own kit buffer, as from the logic, and toggles 1 ns after each falling edge
+* of the retiming clock, which falls at 15 ns and 45 ns, so that each unit turns on once and off
+* once with half the units going each way. Fast DAC unit 4, off in the reset code, follows the
+* units that start off. The clock starts low, so the operating point finds the latches
+* transparent.
+vdclk dclk_s 0 pwl(0 0 0.2n 0 0.5n {dvdd} 15n {dvdd} 16n 0 30n 0 31n {dvdd} 45n {dvdd} 46n 0 60n 0 61n {dvdd})
+rdclk dclk_s dclk 50
+xdclk dclk ckr vdd 0 dac_clock
+cwckr ckr 0 100f
 xarray ibd {units} vdd 0 main_dac_array
 {switches}
-vsel sel_s 0 pwl(0 0 1n 0 1.3n {dvdd} 6n {dvdd} 6.3n 0)
-xbuf sel_s 0 0 dvdd dvdd msel0 sky130_fd_sc_hd__buf_1
-cwsel msel0 0 20f
+vsel sel_s 0 pwl(0 0 16.5n 0 16.8n {dvdd} 46.5n {dvdd} 46.8n 0)
+vselb selb_s 0 pwl(0 {dvdd} 16.5n {dvdd} 16.8n 0 46.5n 0 46.8n {dvdd})
+{buffers}
+xbuff sel_s 0 0 dvdd dvdd fsel4 sky130_fd_sc_hd__buf_1
+cwfsel fsel4 0 20f
 vdp hp hold 0
 vdn hn hold 0
 vhold hold 0 0.6
-
-* differential output current as a voltage, 1 V per A, for the noise run
-hdp dp 0 vdp 1
-hdn dn dp vdn -1
 
 * Summing node from driven x1 and x2, with the fast DAC at the reset code and the quantizer
 * behind ammeters, clocked once at 1 ns. Each fast DAC unit's currents are those of its two
@@ -119,7 +122,11 @@ vx1p x1p 0 dc 0.6 ac 0
 vx1n x1n 0 dc 0.6 ac 0
 vx2 x2 0 0.6
 xsum x1p x1n x2 x2 sp sn vcm 0 summer
-xfast ibf vdd vdd vdd vdd 0 0 0 sp sn g2 g2 vdd 0 fast_dac
+xfast ibf vdd vdd vdd vdd fsel4 0 0 ckr fsp fsn f2p f2n vdd 0 fast_dac
+vfsp fsp sp 0
+vfsn fsn sn 0
+vf2p f2p g2 0
+vf2n f2n g2 0
 vg2 g2 0 0.6
 vqp sp qp 0
 vqn sn qn 0
@@ -135,12 +142,12 @@ set wr_singlescale
 option klu
 save {saves}
 
-* Unit 0 steered by its buffer, and the quantizer's clock buffer at its edge. Gear
-* integration, because trapezoidal rings in the held nodes' currents.
+* the units steered by their buffers, and the quantizer's clock buffer at its edge; gear
+* integration, because trapezoidal rings in the held nodes' currents
 option method=gear
-tran 2p 11n 0 0.1n
+tran 2p {stop} 0 0.5n
 {op_print}
-wrdata step.txt v(sel_s) i(vup0) i(vun0) v(clk) v(xquant.ckq)
+wrdata step.txt v(clk) v(xquant.ckq) v(dclk) i(vf2p) i(vf2n) {unit_currents}
 option method=trap
 
 * summing node's pole and the quantizer's input capacitance
@@ -151,56 +158,98 @@ let x1 = v(x1p) - v(x1n)
 let vs = v(sp) - v(sn)
 let iq = i(vqp) - i(vqn)
 wrdata summing.txt x1 vs iq
-alter vx1p ac = 0
-alter vx1n ac = 0
-{noise}.endc
+.endc
 .end
 """
 
+# The main DAC's differential output current noise, in a deck of its own with the steering
+# pairs' gates at the rails where the drivers hold them, because the noise analysis runs on
+# ngspice's sparse solver (it has none with KLU) and the drivers' nodes would triple its time.
 DAC_NOISE = """
-* the main DAC's differential output current noise, by the sparse solver, because
-* ngspice has no noise analysis with KLU
+vsup vdd 0 {vdd}
+vcm_src vcm_s 0 0.6
+rcm vcm_s vcm 100
+xbias vcm ib1 ib2 ibd ibf vdd 0 bias_gen
+vl1 vdd ib1 0.7
+vl2 vdd ib2 0.7
+vlf vdd ibf 0.7
+xarray ibd {units} vdd 0 main_dac_array
+{pairs}
+vdp hp hold 0
+vdn hn hold 0
+vhold hold 0 dc 0.6 ac 1
+
+* differential output current as a voltage, 1 V per A
+hdp dp 0 vdp 1
+hdn dn dp vdn -1
+
+.control
+set num_threads=1
+set wr_singlescale
 option sparse
-alter vhold ac = 1
 noise v(dn) vhold dec 10 20 20k
 setplot previous
 wrdata noise_dac.txt onoise_spectrum
+.endc
+.end
 """
+
+
+def dac_noise_deck(header, netlist):
+    units = " ".join(f"d{k}" for k in range(28))
+    pairs = [f"xpair{k} {'vdd 0' if 1 <= k <= 14 else '0 vdd'} d{k} hp hn vdd main_dac_pair" for k in range(28)]
+    body = DAC_NOISE.replace("{units}", units).replace("{pairs}", "\n".join(pairs))
+    guesses = BIAS_GUESS + ".nodeset " + " ".join(f"v(d{k})=0.62" for k in range(28)) + "\n"
+    return head("characterise: main DAC noise", header, netlist) + body.replace(".control", guesses + ".control", 1)
+
 
 # Guesses that let the operating point converge without gmin stepping at the four corners
 # and the first mismatch samples: the bias generator's reference loop, the units' outputs
 # one switch above the held nodes and the summing node. They move no result.
 BIAS_GUESS = ".nodeset v(xbias.pg)={vdd-0.8} v(xbias.nd)=0.65 v(xbias.ng)=0.7 v(xbias.x)=0.6 v(xbias.a1)=0.63\n"
 DAC_GUESSES = (BIAS_GUESS + ".nodeset " + " ".join(f"v(d{k})=0.62" for k in range(28)) + "\n"
-               + ".nodeset v(sp)=0.6 v(sn)=0.6\n")
+               + ".nodeset v(sp)=0.6 v(sn)=0.6\n"
+               + ".nodeset v(xdclk.n1)=1.6 v(xdclk.n2)=1.6 v(xdclk.n3)=0 v(xdclk.n4)=1.6 v(xdclk.ckb)=0 v(ckr)=1.6\n")
+
+
+def driver_guesses(driver, selected, supply="1.6"):
+    """The latches' states for a static select, so the operating point needs no gmin stepping."""
+    high, low = (supply, "0") if selected else ("0", supply)
+    return f".nodeset v({driver}.selb)={low} v({driver}.ga)={low} v({driver}.gb)={high} v({driver}.tail)=0\n"
 
 FAST_UNIT = "@m.xfast.xu{k}.x{branch}cas.msky130_fd_pr__pfet_01v8_lvt[id]"
 TAPS = ["vrefn", "xquant.tap1", "xquant.tap2", "xquant.tap3", "xquant.tap4", "xquant.tap5", "vrefp"]
 
 
-def dac_deck(header, netlist, full):
+def dac_deck(header, netlist, stop):
     units = " ".join(f"d{k}" for k in range(28))
     switches = []
     for k in range(28):
-        # units 1 to 14 to the negative side, unit 0 from its buffer, low at DC
-        select = "msel0" if k == 0 else ("vdd" if k <= 14 else "0")
-        switches += [f"xsw{k} {select} d{k} p{k} n{k} vdd 0 main_dac_switch", f"vup{k} p{k} hp 0", f"vun{k} n{k} hn 0"]
-    body = DAC.replace("{units}", units).replace("{switches}", "\n".join(switches))
+        # units 1 to 14 start on the negative side
+        switches += [f"xsw{k} msel{k} ckr d{k} p{k} n{k} vdd 0 main_dac_switch", f"vup{k} p{k} hp 0", f"vun{k} n{k} hn 0"]
+    buffers = [line for k in range(28) for line in
+               (f"xbuf{k} {'selb_s' if 1 <= k <= 14 else 'sel_s'} 0 0 dvdd dvdd msel{k} sky130_fd_sc_hd__buf_1",
+                f"cwsel{k} msel{k} 0 20f")]
+    body = (DAC.replace("{units}", units).replace("{switches}", "\n".join(switches))
+            .replace("{buffers}", "\n".join(buffers)))
 
     # the operating point is the transient's first point
     fast = [FAST_UNIT.format(k=k, branch=branch) for k in range(7) for branch in "si"]
     saves = ([f"i(vup{k}) i(vun{k})" for k in range(28)] + fast + [f"v({tap})" for tap in TAPS]
-             + ["v(sel_s) v(clk) v(xquant.ckq) v(x1p) v(x1n) v(sp) v(sn) i(vqp) i(vqn) onoise_spectrum"])
+             + ["v(clk) v(xquant.ckq) v(dclk) i(vf2p) i(vf2n) v(x1p) v(x1n) v(sp) v(sn) i(vqp) i(vqn)"])
     prints = [f"let res_iu_{k} = i(vup{k})[0] + i(vun{k})[0]" for k in range(28)]
     prints += [f"let res_if_{'sum' if branch == 's' else 'int'}_{k} = "
                f"{FAST_UNIT.format(k=k, branch=branch)}[0]" for k in range(7) for branch in "si"]
     prints += [f"let res_ref{k} = v({tap})[0]" for k, tap in enumerate(TAPS)]
     prints += ["let res_s_p = v(sp)[0]", "let res_s_n = v(sn)[0]"]
     prints += [f"print {line.split()[1]}" for line in list(prints)]
-    control = (DAC_CONTROL.replace("{saves}", " ".join(saves)).replace("{op_print}", "\n".join(prints))
-               .replace("{noise}", DAC_NOISE if full else ""))
+    currents = " ".join(f"i(vup{k}) i(vun{k})" for k in range(28))
+    control = (DAC_CONTROL.replace("{saves}", " ".join(saves)).replace("{unit_currents}", currents).replace("{stop}", stop)
+               .replace("{op_print}", "\n".join(prints)))
+    guesses = DAC_GUESSES + "".join(driver_guesses(f"xsw{k}.xdrv", 1 <= k <= 14) for k in range(28))
+    guesses += "".join(driver_guesses(f"xfast.xu{k}.xdrv", k < 4) for k in range(7))
     return (head("characterise: DACs and quantizer", header, netlist, ["summer", "quantizer"], cells=True)
-            + body + DAC_GUESSES + control)
+            + body + guesses + control)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -270,7 +319,7 @@ xsink vgp vgn 0 main_dac_sink
 xrc2 x1p x1n hold hold hold hold 0 int2_rc
 vhold hold 0 0.6
 xsum x1p x1n hold hold sp sn vcm 0 summer
-xfast ibf vdd vdd vdd vdd 0 0 0 sp sn hold hold vdd 0 fast_dac
+xfast ibf vdd vdd vdd vdd 0 0 0 vdd sp sn hold hold vdd 0 fast_dac
 cquantp sp 0 {c_quant}
 cquantn sn 0 {c_quant}
 
@@ -296,7 +345,8 @@ cquantbn snb 0 {c_quant}
 """
 
 LOOP_GUESSES = (BIAS_GUESS + ".nodeset v(xota1.n1p)=0.69 v(xota1.n1n)=0.69 v(xota2.n1p)=0.69 v(xota2.n1n)=0.69\n"
-                ".nodeset v(vgp)=0.6 v(vgn)=0.6 v(vg2p)=0.6 v(vg2n)=0.6 v(sp)=0.6 v(sn)=0.6 v(spb)=0.6 v(snb)=0.6\n")
+                ".nodeset v(vgp)=0.6 v(vgn)=0.6 v(vg2p)=0.6 v(vg2n)=0.6 v(sp)=0.6 v(sn)=0.6 v(spb)=0.6 v(snb)=0.6\n"
+                + "".join(driver_guesses(f"xfast.xu{k}.xdrv", k < 4) for k in range(7)))
 
 LOOP_CONTROL = """
 .control
@@ -626,7 +676,8 @@ SANE = {"rin": (40e3, 60e3), "r2": (160e3, 240e3), "ra1": (80e3, 125e3), "ra2": 
         "cs": (0.1e-12, 1e-12), "ota1_a0": (1e3, 1e6), "ota1_gbw": (3e6, 80e6), "ota1_swing": (0.4, 1.75),
         "ota2_a0": (1e3, 1e6), "ota2_gbw": (3e6, 80e6), "ota2_swing": (0.4, 1.75), "iu_main": (0.05e-6, 2e-6),
         "if_sum": (0.02e-6, 2e-6), "if_int": (0.02e-6, 2e-6), "th": (-0.2, 0.2), "t_pre": (0.5e-9, 20e-9),
-        "t_dac": (0.5e-9, 10e-9), "noise_white": (5e-9, 300e-9), "noise_flicker_1k": (1e-9, 1e-6),
+        "t_dac": (0.5e-9, 20e-9), "t_on": (0.5e-9, 20e-9), "t_off": (0.5e-9, 20e-9), "t_fast_on": (0.5e-9, 20e-9),
+        "t_fast_off": (0.5e-9, 20e-9), "noise_white": (5e-9, 300e-9), "noise_flicker_1k": (1e-9, 1e-6),
         "ota1_offset": (-20e-3, 20e-3)}
 
 
@@ -642,27 +693,62 @@ def characterise(work, header, netlist, supply, full):
     values = {}
 
     # DACs and quantizer
-    dac = run_deck(work, "dac", dac_deck(header, netlist, full))
+    # A DC run needs neither the switching times nor the noise, so its transient stops after the
+    # quantizer's clock edge and the model keeps its nominal switching time.
+    dac = run_deck(work, "dac", dac_deck(header, netlist, "58n" if full else "3n"))
+    if full:
+        run_deck(work, "dac_noise", dac_noise_deck(header, netlist))
     for k in range(28):
         values[f"iu_main_{k}"] = dac[f"res_iu_{k}"]
     for k in range(7):
         values[f"if_sum_{k}"] = dac[f"res_if_sum_{k}"]
         values[f"if_int_{k}"] = dac[f"res_if_int_{k}"]
 
-    # Unit 0's switching carries charge from its gates and its drain node, so its current
-    # does not step cleanly. We take the time of the ideal step that moves the same charge.
-    time, select, into_p, into_n, clock, buffered = data(work, "step.txt", 6).T
-    steered = into_p - into_n
-    delays = []
-    for start, end in ((0.5e-9, 5.5e-9), (5.5e-9, 10.9e-9)):
-        window = (time >= start) & (time <= end)
-        first, last = steered[window][0], steered[window][-1]
-        if abs(abs(first - last) / (2 * values["iu_main_0"]) - 1) > 0.02:
-            raise Failed(f"unit 0 steered from {first:.4g} A to {last:.4g} A, its current is {values['iu_main_0']:.4g} A")
-        step = start + np.trapezoid((steered[window] - last) / (first - last), time[window])
-        delays.append(step - time_crossing(time, select, select.max() / 2, start))
-    progress(f"DAC step {delays[0] * 1e9:.3f} ns and {delays[1] * 1e9:.3f} ns after the buffer's input")
-    values["t_dac"] = LOGIC_DELAY + float(np.mean(delays))
+    if full:
+        # Each unit's switching carries charge from its gates and its drain node, so its current
+        # does not step cleanly. We take the time of the ideal step that moves the same charge,
+        # after the retiming clock's falling edge, for every main DAC unit turning on (to the n side)
+        # and off, and for one fast DAC unit. The fast DAC's step is read on its second-integrator
+        # branch, whose outputs are held; its summing-node branch hangs on the summing node, which
+        # moves with the step.
+        table = data(work, "step.txt", 62)
+        time, clock, buffered, retiming, fast_p, fast_n = table[:, :6].T
+        units = table[:, 6:].T
+        events = ((16e-9, 28e-9), (46e-9, 58e-9))
+
+        def step_delay(steered, unit, window_times, name):
+            start, end = window_times
+            window = (time >= start) & (time <= end)
+            first, last = steered[window][0], steered[window][-1]
+            if abs(abs(first - last) / (2 * unit) - 1) > 0.02:
+                raise Failed(f"{name} steered from {first:.4g} A to {last:.4g} A, its current is {unit:.4g} A")
+            step = start + np.trapezoid((steered[window] - last) / (first - last), time[window])
+            return step - time_crossing(time, retiming, retiming.max() / 2, start - 1.5e-9)
+
+        # The transient's time points fall differently about the two events, which moves every step
+        # read in one event by the same few tens of picoseconds. Each event has 14 units turning each
+        # way, so we take every time against the mean of its own event, and the fast unit against
+        # the main units' mean in the same event.
+        raw = {}
+        for k in range(28):
+            steered = units[2 * k] - units[2 * k + 1]
+            first_on = not 1 <= k <= 14
+            for direction, index in (("on", 0 if first_on else 1), ("off", 1 if first_on else 0)):
+                raw[k, direction] = (index, step_delay(steered, values[f"iu_main_{k}"], events[index], f"main unit {k}"))
+        centre = [np.mean([delay for index, delay in raw.values() if index == event]) for event in (0, 1)]
+        for (k, direction), (index, delay) in raw.items():
+            values[f"t_{direction}_{k}"] = delay - centre[index] + np.mean(centre)
+        values["t_fast_on"] = step_delay(fast_p - fast_n, values["if_int_4"], events[0], "fast unit 4") - centre[0] + np.mean(centre)
+        values["t_fast_off"] = step_delay(fast_p - fast_n, values["if_int_4"], events[1], "fast unit 4") - centre[1] + np.mean(centre)
+        progress(f"events' mean steps {centre[0] * 1e9:.4f} and {centre[1] * 1e9:.4f} ns")
+        on = np.array([values[f"t_on_{k}"] for k in range(28)])
+        off = np.array([values[f"t_off_{k}"] for k in range(28)])
+        values["t_dac"] = float(np.mean(np.concatenate([on, off])))
+        progress(f"main DAC steps {values['t_dac'] * 1e9:.4f} ns after the clock's falling edge; on less off "
+                 f"{np.mean(on - off) * 1e12:.1f} ps mean, {np.std(on - off) * 1e12:.1f} ps sigma over the units; "
+                 f"fast unit on/off {values['t_fast_on'] * 1e9:.4f}/{values['t_fast_off'] * 1e9:.4f} ns")
+    else:
+        time, clock, buffered = data(work, "step.txt", 62)[:, :3].T
     half = clock.max() / 2
     clock_buffer = time_crossing(time, buffered, half, 0.5e-9) - time_crossing(time, clock, half, 0.5e-9)
     progress(f"quantizer clock buffer {clock_buffer * 1e12:.0f} ps")
@@ -759,7 +845,8 @@ def characterise(work, header, netlist, supply, full):
 ORDER = (["rin", "ra1", "ra2", "rz", "rs", "r2", "c1", "c2", "cs", "ota1_a0", "ota1_gbw", "ota1_swing",
           "ota2_a0", "ota2_gbw", "ota2_swing"] + [f"iu_main_{k}" for k in range(28)]
          + [f"if_sum_{k}" for k in range(7)] + [f"if_int_{k}" for k in range(7)] + [f"th_{k}" for k in range(7)]
-         + ["t_pre", "t_dac", "noise_white", "noise_flicker_1k", "ota1_offset"])
+         + ["t_pre", "t_dac"] + [f"t_on_{k}" for k in range(28)] + [f"t_off_{k}" for k in range(28)]
+         + ["t_fast_on", "t_fast_off", "noise_white", "noise_flicker_1k", "ota1_offset"])
 
 
 def main():
@@ -790,7 +877,13 @@ def main():
     print(f"ota1_gbw_mhz = {values['ota1_gbw'] / 1e6:.3f}")
     print(f"ota2_gbw_mhz = {values['ota2_gbw'] / 1e6:.3f}")
     print(f"cs_ff = {values['cs'] * 1e15:.1f}")
-    print(f"t_dac_ns = {values['t_dac'] * 1e9:.3f}")
+    if "t_dac" in values:
+        skew = [values[f"t_on_{k}"] - values[f"t_off_{k}"] for k in range(28)]
+        print(f"t_dac_ns = {values['t_dac'] * 1e9:.4f}")
+        print(f"dac_on_off_mean_ps = {np.mean(skew) * 1e12:.2f}")
+        print(f"dac_on_off_sigma_ps = {np.std(skew) * 1e12:.2f}")
+        print(f"t_fast_on_ns = {values['t_fast_on'] * 1e9:.4f}")
+        print(f"t_fast_off_ns = {values['t_fast_off'] * 1e9:.4f}")
     if "t_pre" in values:
         print(f"t_pre_ns = {values['t_pre'] * 1e9:.3f}")
 

@@ -38,6 +38,21 @@ def run_model(work, name, params, **settings):
     return spectrum.read_codes(out)
 
 
+def corner_environment(work):
+    """The environment for a block characterisation from a deck's post script. signoff names a
+    header file for a post script but does not write it, so we take the corner's lines that it
+    put above the cells in the run's own deck."""
+    environment = dict(os.environ)
+    if not Path(environment.get("SIGNOFF_HEADER", "")).is_file():
+        deck = (work / "run.sp").read_text().splitlines()
+        if ".include cells.spice" not in deck:
+            sys.exit("model_bench: no header file and no cells include in run.sp")
+        header = work / "corner_header.spice"
+        header.write_text("\n".join(deck[1:deck.index(".include cells.spice")]) + "\n")
+        environment["SIGNOFF_HEADER"] = str(header)
+    return environment
+
+
 def tone_record(work, params, level, jitter, name):
     codes = run_model(work, name, params, clocks=SETTLE + RECORD, amplitude_dbfs=level,
                       frequency=TONE, jitter_rms=jitter, jitter_seed=1, noise_seed=1)
@@ -61,6 +76,7 @@ def main():
     # headline figures at 2 ns rms jitter
     records = {level: tone_record(work, params, level, JITTER, f"tone_{level:g}dbfs") for level in LEVELS}
     sndr, _ = spectrum.sndr_db(records[-3.0], FS, TONE)
+    harmonic_levels, _ = spectrum.harmonics(records[-3.0], FS, TONE)
     peak, peak_level = spectrum.peak_sndr(list(records.values()), FS, TONE)
     small = tone_record(work, params, SMALL_TONE, JITTER, "tone_small")
     dr = spectrum.dr_db(small, FS, TONE)
@@ -90,6 +106,8 @@ def main():
 
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_nojitter_db = {sndr_clean:.2f}")
+    print(f"hd2_dbc = {harmonic_levels[2]:.2f}")
+    print(f"hd3_dbc = {harmonic_levels[3]:.2f}")
     print(f"jitter_loss_db = {sndr_clean - sndr:.2f}")
     print(f"dr_db = {dr:.2f}")
     print(f"peak_sndr_db = {peak:.2f}")

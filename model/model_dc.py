@@ -14,12 +14,10 @@ import model_bench  # noqa: E402
 ROOT = model_bench.ROOT
 MODEL = model_bench.MODEL
 
-# the deck averages the codes registered at falling edges 18 to 145 and starts the
-# integrators at x1 = kf2 u and x2 = (1 + k0 - c1 kf2) u / c2, 0.3 V a unit, u = 2 dc_fs
-FIRST_CODE = 18
+# the deck starts both integrators railed against the input, 1.2 V differential, and averages
+# the codes registered at falling edges first_code_edge on
+RAIL = 1.2
 CODES = 128
-X1_PER_FS = 1.5
-X2_PER_FS = 0.382
 
 
 def figure(log, name):
@@ -37,28 +35,23 @@ def main():
     transistor_mean = figure(log, "mean_code")
     dc_fs = (figure(log, "ideal_code") - 14) / 28
 
-    # signoff names a header file for a deck's post script but does not write it, so we take
-    # the corner's lines that it put above the cells in this run's own deck
-    environment = dict(os.environ)
-    if not Path(environment.get("SIGNOFF_HEADER", "")).is_file():
-        deck = (work / "run.sp").read_text().splitlines()
-        if ".include cells.spice" not in deck:
-            sys.exit("model_dc: no header file and no cells include in run.sp")
-        header = work / "corner_header.spice"
-        header.write_text("\n".join(deck[1:deck.index(".include cells.spice")]) + "\n")
-        environment["SIGNOFF_HEADER"] = str(header)
-
+    environment = model_bench.corner_environment(work)
     params = work / "params_dc.txt"
     subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--dc", str(params)], check=True,
                    env=environment)
+    measured = dict(line.split() for line in params.read_text().splitlines())
+    first, count = int(figure(log, "first_code_edge")), CODES
 
-    # a transient has no device noise and an ideal clock, so neither has the model here
-    codes = model_bench.run_model(work, "model", params, clocks=FIRST_CODE + CODES + 1, dc_fs=f"{dc_fs:.9g}",
-                                  x1_init=f"{X1_PER_FS * dc_fs:.9g}", x2_init=f"{X2_PER_FS * dc_fs:.9g}",
-                                  jitter_rms=0, noise_on=0)
-    if codes.size < FIRST_CODE + CODES:
-        sys.exit(f"model_dc: model wrote {codes.size} codes, {FIRST_CODE + CODES} needed")
-    model_mean = float(np.mean(codes[FIRST_CODE:FIRST_CODE + CODES]))
+    # A transient has no device noise and an ideal clock, so neither has the model here. The
+    # model's amplifiers start at their swing where the transistors start beyond it.
+    rail = -float(np.sign(dc_fs))
+    x1_init = rail * min(RAIL, float(measured["ota1_swing"]))
+    x2_init = rail * min(RAIL, float(measured["ota2_swing"]))
+    codes = model_bench.run_model(work, "model", params, clocks=first + count + 1, dc_fs=f"{dc_fs:.9g}",
+                                  x1_init=f"{x1_init:.9g}", x2_init=f"{x2_init:.9g}", jitter_rms=0, noise_on=0)
+    if codes.size < first + count:
+        sys.exit(f"model_dc: model wrote {codes.size} codes, {first + count} needed")
+    model_mean = float(np.mean(codes[first:first + count]))
 
     print(f"model_mean_code = {model_mean:.4f}")
     print(f"model_error_pct = {100 * abs(model_mean - transistor_mean) / 28:.4f}")

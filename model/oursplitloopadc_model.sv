@@ -33,6 +33,10 @@ module oursplitloopadc_model (
     real ota1_offset = 0.0;   // input-referred, V
     real t_pre = 2e-9;        // comparator aperture before the rising edge
     real t_dac = 3e-9;        // DAC switching after the falling edge
+    real t_on [28];           // each main DAC unit's equal-charge step turning on (to the n side)
+    real t_off [28];          // and turning off, after the falling edge
+    real t_fast_on = 3e-9;    // the same for the fast DAC's units
+    real t_fast_off = 3e-9;
     real noise_white = 60e-9;       // V/sqrt(Hz), input-referred
     real noise_flicker_1k = 30e-9;  // V/sqrt(Hz) at 1 kHz, power falling as 1/f
     real iu_main [28];
@@ -69,6 +73,10 @@ module oursplitloopadc_model (
     logic [6:0]  therm;
     logic [27:0] main_sel;
     logic [6:0]  fast_sel;
+
+    // selections as the DAC units have taken them so far
+    logic [27:0] main_applied;
+    logic [6:0]  fast_applied;
 
     adc_logic logic_core (
         .clk      (logic_clk),
@@ -128,6 +136,8 @@ module oursplitloopadc_model (
                 "ota1_offset": ota1_offset = value;
                 "t_pre": t_pre = value;
                 "t_dac": t_dac = value;
+                "t_fast_on": t_fast_on = value;
+                "t_fast_off": t_fast_off = value;
                 "noise_white": noise_white = value;
                 "noise_flicker_1k": noise_flicker_1k = value;
                 default: begin
@@ -135,6 +145,8 @@ module oursplitloopadc_model (
                     else if ($sscanf(name, "if_sum_%d", index) == 1 && index >= 0 && index < 7) if_sum[index] = value;
                     else if ($sscanf(name, "if_int_%d", index) == 1 && index >= 0 && index < 7) if_int[index] = value;
                     else if ($sscanf(name, "th_%d", index) == 1 && index >= 0 && index < 7) th[index] = value;
+                    else if ($sscanf(name, "t_on_%d", index) == 1 && index >= 0 && index < 28) t_on[index] = value;
+                    else if ($sscanf(name, "t_off_%d", index) == 1 && index >= 0 && index < 28) t_off[index] = value;
                     else $fatal(1, "model: unknown parameter %s in %s", name, path);
                 end
             endcase
@@ -289,6 +301,7 @@ module oursplitloopadc_model (
         real z_next [N];
         h = t - t_last;
         if (h <= 0.0) $fatal(1, "model: events out of order at %g s (step %g s)", t, h);
+
         draw_noise(h);
         u_next = input_at(t) + noise_now + ota1_offset;
 
@@ -331,7 +344,7 @@ module oursplitloopadc_model (
         if (trace_fd != 0) $fdisplay(trace_fd, "%e %d %e %e %e %e %e", t, kind, x1, x1 - w1, x2, x2 - w2, vs);
     endtask
 
-    // DAC currents from the logic's selections; a selected unit goes to the n side
+    // DAC currents from the selections the units have taken; a selected unit goes to the n side
     task automatic set_dacs();
         int ones;
         real unit_mean;
@@ -341,15 +354,15 @@ module oursplitloopadc_model (
         if (fir_bypass != 0) begin
             ones = 0;
             unit_mean = 0.0;
-            for (int k = 0; k < 7; k++) ones += fast_sel[k] ? 1 : 0;
+            for (int k = 0; k < 7; k++) ones += fast_applied[k] ? 1 : 0;
             for (int k = 0; k < 28; k++) unit_mean += iu_main[k] / 28.0;
             i_main = (28.0 - 8.0 * ones) * unit_mean;
         end else begin
-            for (int k = 0; k < 28; k++) i_main += main_sel[k] ? -iu_main[k] : iu_main[k];
+            for (int k = 0; k < 28; k++) i_main += main_applied[k] ? -iu_main[k] : iu_main[k];
         end
         for (int k = 0; k < 7; k++) begin
-            i_fasts += fast_sel[k] ? -if_sum[k] : if_sum[k];
-            i_fast2 += fast_sel[k] ? -if_int[k] : if_int[k];
+            i_fasts += fast_applied[k] ? -if_sum[k] : if_sum[k];
+            i_fast2 += fast_applied[k] ? -if_int[k] : if_int[k];
         end
     endtask
 
@@ -368,7 +381,11 @@ module oursplitloopadc_model (
     logic  started = 1'b0;
 
     initial begin
-        for (int k = 0; k < 28; k++) iu_main[k] = 12e-6 / 28.0;
+        for (int k = 0; k < 28; k++) begin
+            iu_main[k] = 12e-6 / 28.0;
+            t_on[k] = 3e-9;
+            t_off[k] = 3e-9;
+        end
         for (int k = 0; k < 7; k++) begin
             if_sum[k] = 0.5e-6;
             if_int[k] = 0.5357e-6;
@@ -406,10 +423,44 @@ module oursplitloopadc_model (
         vs = (x1 / ra1 + x2 / ra2) * (1.0 / (1.0 / ra1 + 1.0 / ra2 + 1.0 / rz + 1.0 / rs));
         u_last = vin + ota1_offset;
         t_last = t;
-        i_main = 0.0;
-        i_fasts = 0.0;
-        i_fast2 = 0.0;
+        main_applied = 28'h0003fff;
+        fast_applied = 7'b000_1111;
+        set_dacs();
         started = 1'b1;
+    endtask
+
+    // A falling edge's switching. All units switch at t_dac. A unit whose step comes e later
+    // (earlier) than that leaves its current on the old side e longer (shorter), which is a
+    // charge of twice its current times e; the charge lands on its integrator at once, because
+    // e is picoseconds against the loop's nanoseconds.
+    task automatic switch_dacs(input real t_edge);
+        real charge_main, charge_sum, charge_int;
+        advance(t_edge + t_dac, 0);
+        charge_main = 0.0;
+        for (int k = 0; k < 28; k++) begin
+            if (main_sel[k] && !main_applied[k]) charge_main += 2.0 * iu_main[k] * (t_on[k] - t_dac);
+            if (!main_sel[k] && main_applied[k]) charge_main -= 2.0 * iu_main[k] * (t_off[k] - t_dac);
+        end
+        charge_sum = 0.0;
+        charge_int = 0.0;
+        for (int k = 0; k < 7; k++) begin
+            if (fast_sel[k] && !fast_applied[k]) begin
+                charge_sum += 2.0 * if_sum[k] * (t_fast_on - t_dac);
+                charge_int += 2.0 * if_int[k] * (t_fast_on - t_dac);
+            end
+            if (!fast_sel[k] && fast_applied[k]) begin
+                charge_sum -= 2.0 * if_sum[k] * (t_fast_off - t_dac);
+                charge_int -= 2.0 * if_int[k] * (t_fast_off - t_dac);
+            end
+        end
+        main_applied = main_sel;
+        fast_applied = fast_sel;
+
+        // the conventional loop's main DAC follows the fast DAC's count and carries no unit charges
+        if (fir_bypass == 0) w1 += charge_main / c1;
+        w2 += charge_int / c2;
+        vs += charge_sum / cs;
+        set_dacs();
     endtask
 
     // every clock edge: the simulator's time, the first edge's start and an input sample
@@ -433,8 +484,7 @@ module oursplitloopadc_model (
         real t, deviation;
         clock_edge(t);
         if (switch_due) begin
-            advance(t_switch_due, 0);
-            set_dacs();
+            switch_dacs(t_switch_due);
             switch_due = 1'b0;
         end
         edge_deviation(deviation);
@@ -454,7 +504,7 @@ module oursplitloopadc_model (
             sample_due = 1'b0;
         end
         edge_deviation(deviation);
-        t_switch_due = t + deviation + t_dac;
+        t_switch_due = t + deviation;
         switch_due = 1'b1;
         logic_clk = 1'b0;
     end

@@ -16,6 +16,7 @@ BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 # but leaks about -87 dBc into the noise, which shows above about 80 dB SNDR. A coherent
 # tone leaks nothing.
 LOBE = 4
+HARMONIC_LOBE = 3
 
 
 def window(length):
@@ -95,21 +96,25 @@ def spectrum(codes, fs=FS, band=BAND):
 
 
 def tone_bin(f_signal, band, bin_width, edge):
-    """Bin nearest the tone, refused unless its main lobe clears DC's lobe and the band edge."""
+    """Bin nearest the tone, refused unless its main lobe clears DC's lobe and the band edge.
+    Returns the bin and whether the tone sits exactly on it (coherent)."""
     if not 0 < f_signal <= band:
         raise ValueError(f"tone at {f_signal:g} Hz is outside the band 0 to {band:g} Hz")
 
-    # the peak is searched one bin either side, so one more bin of room each way
+    # A coherent tone's peak is its own bin. Otherwise the peak is searched one bin either
+    # side, which needs one more bin of room each way.
     nearest = int(round(f_signal / bin_width))
-    lowest = 2 * LOBE + 2
-    highest = edge - LOBE - 1
+    coherent = abs(f_signal / bin_width - nearest) < 1e-6
+    search = 0 if coherent else 1
+    lowest = 2 * LOBE + 1 + search
+    highest = edge - LOBE - search
     if nearest < lowest:
         raise ValueError(f"tone at {f_signal:g} Hz is too close to DC for its main lobe "
                          f"(lowest {lowest * bin_width:g} Hz at this length)")
     if nearest > highest:
         raise ValueError(f"tone at {f_signal:g} Hz is too close to the band edge for its main lobe "
                          f"(highest {highest * bin_width:g} Hz at this length)")
-    return nearest
+    return nearest, coherent
 
 
 def band_powers(codes, fs, f_signal, band=BAND):
@@ -118,8 +123,8 @@ def band_powers(codes, fs, f_signal, band=BAND):
     length = 2 * (levels.size - 1)
     bin_width = fs / length
     edge = int(band / bin_width)
-    nearest = tone_bin(f_signal, band, bin_width, edge)
-    peak = nearest - 1 + np.argmax(levels[nearest - 1:nearest + 2])
+    nearest, coherent = tone_bin(f_signal, band, bin_width, edge)
+    peak = nearest if coherent else nearest - 1 + int(np.argmax(levels[nearest - 1:nearest + 2]))
     enbw = noise_bandwidth(length)
 
     # in-band bins run from the first past DC's lobe up to and including the edge bin
@@ -127,6 +132,34 @@ def band_powers(codes, fs, f_signal, band=BAND):
     in_band = np.sum(levels[LOBE + 1:edge + 1]) / enbw
     noise = in_band - signal
     return signal, noise
+
+
+def harmonics(codes, fs, f_signal, band=BAND, orders=(2, 3)):
+    """Level of each in-band harmonic of a coherent tone in dBc, and the in-band power in dBFS
+    outside the lobes of DC, the tone and its in-band harmonics, as ({order: dbc}, noise_dbfs)."""
+    levels = bin_levels(codes, fs, band)
+    length = 2 * (levels.size - 1)
+    bin_width = fs / length
+    edge = int(band / bin_width)
+    peak, coherent = tone_bin(f_signal, band, bin_width, edge)
+    if not coherent:
+        raise ValueError(f"tone at {f_signal:g} Hz is not on a bin; harmonics need a coherent tone")
+    enbw = noise_bandwidth(length)
+
+    # the harmonics of a tone on a bin sit on bins too, so each spreads over exactly 3 bins
+    # each side; the noise in those 7 bins counts with the harmonic
+    def lobe(centre, width):
+        return np.sum(levels[centre - width:centre + width + 1]) / enbw
+
+    signal = lobe(peak, LOBE)
+    in_band_orders = [order for order in range(2, edge // peak + 1) if order * peak + HARMONIC_LOBE <= edge]
+    for order in orders:
+        if order not in in_band_orders:
+            raise ValueError(f"harmonic {order} of {f_signal:g} Hz lies outside the band")
+    found = {order: float(10 * np.log10(lobe(order * peak, HARMONIC_LOBE) / signal)) for order in in_band_orders}
+    noise = (np.sum(levels[LOBE + 1:edge + 1]) / enbw - signal
+             - sum(lobe(order * peak, HARMONIC_LOBE) for order in in_band_orders))
+    return {order: found[order] for order in orders}, float(10 * np.log10(noise))
 
 
 def sndr_db(codes, fs, f_signal, band=BAND):

@@ -41,11 +41,8 @@ def main_dac_array():
 
 def fast_dac():
     lines = [HEADER, "* fast DAC, 7 units with a summing-node and a second-integrator branch each", "",
-             ".subckt fast_dac_unit sel sp sn vg2p vg2n vbp vbc vdd vss", "* driver, crosses low",
-             nfet("dn1", "selb", "sel", "vss", 0.84, 0.15, "strong pull-down"),
-             pfet("dp1", "selb", "sel", "vdd", 0.42, 0.5, "weak pull-up", "sky130_fd_pr__pfet_01v8"),
-             nfet("dn2", "seld", "selb", "vss", 0.84, 0.15),
-             pfet("dp2", "seld", "selb", "vdd", 0.42, 0.5, "", "sky130_fd_pr__pfet_01v8"),
+             ".subckt fast_dac_unit sel ckr sp sn vg2p vg2n vbp vbc vdd vss", "* retimed driver, as in the main DAC",
+             "xdrv sel ckr seld selb vdd vss dac_driver",
              "", "* summing-node branch, 0.5 uA",
              pfet("ssrc0", "sa", "vbp", "vdd", 2.33, 19, "7/6 of the integrator unit"),
              pfet("ssrc1", "sc", "vbp", "sa", 2.33, 19), pfet("scas", "sd", "vbc", "sc", 4.67, 1),
@@ -55,7 +52,7 @@ def fast_dac():
              pfet("icas", "id", "vbc", "ic", 5, 1), pfet("iswn", "vg2n", "selb", "id", 2, 0.35),
              pfet("iswp", "vg2p", "seld", "id", 2, 0.35),
              ".ends fast_dac_unit", "",
-             ".subckt fast_dac ib sel0 sel1 sel2 sel3 sel4 sel5 sel6 sp sn vg2p vg2n vdd vss", "",
+             ".subckt fast_dac ib sel0 sel1 sel2 sel3 sel4 sel5 sel6 ckr sp sn vg2p vg2n vdd vss", "",
              "* reference, 7 integrator units wide",
              pfet("ref0", "r1", "vbp", "vdd", 14, 19, "3 uA"), pfet("ref1", "rc", "vbp", "r1", 14, 19),
              pfet("refcas", "vbp", "ib", "rc", 28, 1),
@@ -70,7 +67,7 @@ def fast_dac():
                          + ("  $ 4 x 80k" if k == 0 else ""))
             previous = node
     lines += ["", "* units"]
-    lines += [f"xu{k} sel{k} sp sn vg2p vg2n vbp ib vdd vss fast_dac_unit" for k in range(7)]
+    lines += [f"xu{k} sel{k} ckr sp sn vg2p vg2n vbp ib vdd vss fast_dac_unit" for k in range(7)]
     lines += [".ends fast_dac", ""]
     return "\n".join(lines)
 

@@ -311,5 +311,66 @@ class Refusals(unittest.TestCase):
             spectrum.spectrum(np.full(self.length, 30), FS, BAND)
 
 
+class CoherentLowTone(unittest.TestCase):
+    """A 2^12 record with its tone at bin 9, so that the second and third harmonics (bins 18 and
+    27) fall in the 20 kHz band, as in the transistor spectrum."""
+
+    length = 4096
+    cycles = 9
+
+    def frequency(self, cycles=None):
+        return (self.cycles if cycles is None else cycles) * FS / self.length
+
+    def record(self, second, third, seed=21):
+        signal = (tone(self.length, self.cycles, 7) + tone(self.length, 2 * self.cycles, second, 1.1)
+                  + tone(self.length, 3 * self.cycles, third, 0.7))
+        return shaped_codes(signal, seed=seed)
+
+    def test_sndr_at_bin_nine(self):
+        codes = dithered_codes(tone(self.length, self.cycles, 7), 1.0, seed=22)
+        sndr, level = spectrum.sndr_db(codes, FS, self.frequency(), BAND)
+        self.assertAlmostEqual(level, power_db((7 / FULL_SCALE) ** 2), delta=0.1)
+
+        # the noise counts in bins 5 to 32 less the tone's 9, of the 2048 from DC to fs/2
+        noise = (1.0 + 1 / 12) * 19 / 2048
+        self.assertAlmostEqual(sndr, power_db(7 ** 2 / 2 / noise), delta=1.0)
+
+    def test_noncoherent_tone_near_dc_refused(self):
+        codes = dithered_codes(tone(self.length, 9.4, 7), 1.0, seed=23)
+        with self.assertRaisesRegex(ValueError, "too close to DC"):
+            spectrum.sndr_db(codes, FS, self.frequency(9.4), BAND)
+
+    def test_harmonic_levels(self):
+        levels, _ = spectrum.harmonics(self.record(7e-3, 7e-4), FS, self.frequency())
+        self.assertAlmostEqual(levels[2], -60.0, delta=0.5)
+        self.assertAlmostEqual(levels[3], -80.0, delta=2.0)
+
+    def test_harmonic_levels_in_either_order(self):
+        levels, _ = spectrum.harmonics(self.record(7e-4, 7e-3), FS, self.frequency())
+        self.assertAlmostEqual(levels[2], -80.0, delta=2.0)
+        self.assertAlmostEqual(levels[3], -60.0, delta=0.5)
+
+    def test_noise_leaves_out_tone_and_harmonics(self):
+        # Eight white records with strong harmonics: the noise counts in bins 14, 22, 23, 31 and 32
+        # alone, of the 2048 from DC to fs/2, the harmonics in their 7 bins each.
+        signal = (tone(self.length, self.cycles, 7) + tone(self.length, 2 * self.cycles, 0.7, 1.1)
+                  + tone(self.length, 3 * self.cycles, 0.7, 0.7))
+        found = [spectrum.harmonics(dithered_codes(signal, 0.5, seed=30 + seed), FS, self.frequency())
+                 for seed in range(8)]
+        noise = power_db(np.mean([10 ** (result[1] / 10) for result in found]))
+        expected = power_db((0.25 + 1 / 12) * 5 / 2048 / (FULL_SCALE ** 2 / 2))
+        self.assertAlmostEqual(noise, expected, delta=1.0)
+        self.assertAlmostEqual(np.mean([result[0][2] for result in found]), -20.0, delta=0.3)
+
+    def test_harmonic_outside_band_refused(self):
+        with self.assertRaisesRegex(ValueError, "outside the band"):
+            spectrum.harmonics(self.record(7e-3, 7e-4), FS, self.frequency(), orders=(2, 4))
+
+    def test_noncoherent_tone_refused(self):
+        codes = dithered_codes(tone(self.length, 11.4, 7), 1.0, seed=25)
+        with self.assertRaisesRegex(ValueError, "not on a bin"):
+            spectrum.harmonics(codes, FS, self.frequency(11.4))
+
+
 if __name__ == "__main__":
     unittest.main()
