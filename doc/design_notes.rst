@@ -74,6 +74,22 @@ one differential source split by two controlled sources of gain 0.5, and the ben
 69 nV/rtHz at 10 kHz, as the budget expects. The first version also took the square root of
 ngspice's integrated noise, which is already in V rms.
 
+**DC means read in the start transient.** The DC runs started near the steady integrator
+states and averaged codes 18 to 145, while at ss_cold the virtual grounds' common mode was
+still settling; the model, whose reset held the DACs at mid-scale for three clocks, overshot the
+other way, and the two disagreed by 0.81 % FS. Both now start with the integrators railed
+against the input and average from falling edge 27 on. In a 412-clock run at ss_cold and
++0.25 FS (``make settled``), a window from code 8 reads 0.73 % FS high, and every window from
+code 12 to code 200 lies within 0.28 % FS of the settled mean, so the transient is over by
+code 12.
+
+**A 128-code mean has an idle pattern of its own.** In the same run the 128-code windows that
+start between codes 12 and 200 read from 21.000 to 21.086, against 21.078 for the 256 codes
+after the CI window. A DC input leaves the loop in a pattern whose period does not divide 128,
+and one code in 128 is already 0.028 % FS, so no window start makes the 128-code mean equal the
+settled mean within 0.02 % FS. The CI window (codes 24 to 151) reads 21.0625, 0.056 % FS from
+the settled mean.
+
 Integrator amplifiers
 ---------------------
 

@@ -215,7 +215,7 @@ DAC_GUESSES = (BIAS_GUESS + ".nodeset " + " ".join(f"v(d{k})=0.62" for k in rang
 def driver_guesses(driver, selected, supply="1.6"):
     """The latches' states for a static select, so the operating point needs no gmin stepping."""
     high, low = (supply, "0") if selected else ("0", supply)
-    return f".nodeset v({driver}.selb)={low} v({driver}.ga)={low} v({driver}.gb)={high} v({driver}.tail)=0\n"
+    return f".nodeset v({driver}.selb)={low} v({driver}.ga)={high} v({driver}.gb)={low} v({driver}.tail)=0\n"
 
 FAST_UNIT = "@m.xfast.xu{k}.x{branch}cas.msky130_fd_pr__pfet_01v8_lvt[id]"
 TAPS = ["vrefn", "xquant.tap1", "xquant.tap2", "xquant.tap3", "xquant.tap4", "xquant.tap5", "vrefp"]

@@ -138,17 +138,58 @@ so the model carries its state exactly with the matrix exponential of its state 
 both integrators with single-pole amplifiers of measured gain, unity-gain frequency and swing,
 the summing node's pole, the seven comparator thresholds with their offsets and aperture, the
 project's `adc_logic` RTL itself, the 28 main DAC unit currents and the 7 fast DAC units
-switching at their own jittered edges, and the input-referred white and flicker noise of the
+switching after each jittered falling edge, each main unit with its own step time for turning
+on and for turning off (the charge a unit moves early or late against the mean is put on its
+integrator at the switching event), and the input-referred white and flicker noise of the
 first integrator's `.noise` run as a seeded sequence. `model/characterise.py` measures those
-parameters from the block subcircuits at the corner and mismatch sample that signoff sets,
-about 25 CPU-seconds a run. The `model` bench runs it, then the model, and computes the
+parameters from the block subcircuits at the corner and mismatch sample that signoff sets:
+every main DAC unit is stepped both ways in one transient with the real drivers, buffers and
+retiming clock, and one fast DAC unit likewise, about 70 CPU-seconds a run. The `model` bench runs it, then the model, and computes the
 figures with `model/spectrum.py`. The datasheet (`doc/datasheet.rst`) describes the model's
 ports and plusargs and the definitions of SNDR and dynamic range.
 
 signoff names a header file in `SIGNOFF_HEADER` for a deck's post script but does not write it
-(seen in a `signoff run` of a one-bench probe configuration, 2026-12-20). `model/model_dc.py`
-therefore takes the corner's model lines from the part of the run's own `run.sp` above its
-cells include, which signoff wrote for the same run.
+(seen in a `signoff run` of a one-bench probe configuration, 2026-12-20). The post scripts
+(`model/model_dc.py`, `model/tone_compare.py`) therefore take the corner's model lines from the
+part of the run's own `run.sp` above its cells include, which signoff wrote for the same run.
+
+## DAC switching
+
+Each main DAC unit's two switch gates are written by a small latch at the unit
+(`cells/dac_driver.spice`): a cross-coupled pair with clocked pull-downs, clocked by a copy of
+the falling clock edge delayed through a res_high_po and MIM RC (`cells/dac_clock.spice`), by
+2.4 ns at ff_cold to 5.4 ns at ss_cold, after the logic's selections have settled. Turning a
+unit on and turning it off are then the same event with the two sides swapped, so the charge a
+unit moves does not depend on the direction or on the logic's output delays. The fast DAC's
+units use the same driver. The first driver made the two gates with a chain of two inverters,
+and its unit stepped 0.21 ns later one way than the other at ss_cold.
+
+The model rows before and after the change, with the model applying the characterised step
+times per direction in both cases. "Before" is the tree of commit e7b7e4b with its
+characterisation reading unit 0's two directions and giving them to every unit (skew is
+unit 0's on time less its off time); "after" is this tree with every unit's own two times
+(skew is their mean difference over the 28 units). Both from `signoff sim signoff/adc.toml
+model` at the four corners with both samples, 2026-12-21, sndr and hd2 from the -3 dBFS record
+with 2 ns rms jitter.
+
+| Corner | Sample | Skew before | sndr before | HD2 before | Skew after | sndr after | HD2 after | dynamic range after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 63 ps | 79.12 dB | -83.6 dBc | -3 ps | 81.16 dB | -95.2 dBc | 84.66 dB |
+| tt | 2 | -58 ps | 78.91 dB | -83.5 dBc | -7 ps | 79.77 dB | -98.5 dBc | 84.20 dB |
+| ss_cold | 1 | 212 ps | 71.73 dB | -72.9 dBc | 10 ps | 78.39 dB | -92.6 dBc | 84.86 dB |
+| ss_cold | 2 | 50 ps | 77.37 dB | -85.0 dBc | 39 ps | 77.21 dB | -86.4 dBc | 83.63 dB |
+| ss_hot | 1 | -94 ps | 75.93 dB | -79.8 dBc | -8 ps | 78.88 dB | -97.5 dBc | 83.92 dB |
+| ss_hot | 2 | -99 ps | 75.69 dB | -79.4 dBc | -15 ps | 77.50 dB | -95.4 dBc | 82.88 dB |
+| ff_cold | 1 | -163 ps | 73.59 dB | -74.9 dBc | 1 ps | 79.73 dB | -95.7 dBc | 83.94 dB |
+| ff_cold | 2 | -92 ps | 76.72 dB | -79.5 dBc | -2 ps | 80.18 dB | -93.3 dBc | 83.80 dB |
+
+Without mismatch the two directions differ by under 3 ps at every corner. With mismatch the
+units' differences spread by 6 to 30 ps (one sigma over the 28 units) at tt and 75 to 145 ps at
+ss_cold, and their mean over the array sets the second harmonic. The -90 dBc budget for the
+switching is met at seven of the eight runs and missed at ss_cold sample 2 (-86.4 dBc, 39 ps),
+which stays on `signoff/pending`; three driver variants left that sample between 34 and 39 ps
+(`doc/design_notes.rst`). The planted fault `dac_driver_pullup_long` (one latch pull-up 2 um
+long) gives the units 1.65 ns of skew at ss_cold and takes sndr to 54.7 dB there.
 
 ## Records outside CI
 
@@ -169,6 +210,16 @@ The transistor runs below use the make targets named with them on the tree of co
 since been shortened and the bias_driver_loop bench added), with the main DAC array extracted
 and everything else as schematic. The power-up runs used the
 `signoff sim` command of `make powerup` with their own output folder.
+
+Settled DC window (`make settled`, 2026-12-21, this tree): modulator_dc at ss_cold and +0.25 FS
+run on for 412 clocks from integrators railed against the input. The CI window (codes 24 to
+151) reads 21.0625, the 256 codes after it 21.0781, a difference of 0.056 % FS. A window that
+starts at code 8 reads 0.73 % FS high, and every window starting between codes 12 and 200 lies
+between 21.000 and 21.086, so the start transient is over by code 12, and what remains is the
+loop's own idle pattern, whose period does not divide 128 (one code in 128 is already
+0.028 % FS). The 0.02 % FS agreement between the window and the settled mean that was aimed at
+is therefore below what a 128-code mean of integer codes resolves. The transistors' mean over
+the CI window in the same run is 21.0648 (0.23 % FS), the recovery 13 clocks.
 
 Recovery from railed integrators at ff_cold, zero input (`make recovery`). The loop leaves the
 rails within 9 clocks from every sign combination of x1 and x2. The second integrator forgets
@@ -252,10 +303,10 @@ ff_hot), so CI guards the mend. Only a last line of `SIGNOFF PASS` is signed off
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim and runs the whole modulator at the typical corner at +0.25 FS, printing its codes |
+| `make` | builds the logic for d_cosim, the model and the array layout, then runs the whole modulator at the typical corner at +0.25 FS from railed integrators and prints its codes (MAKE_WALL_TIME) |
 | `make test` | builds everything (logic, layout, generated cells), then `signoff run` on every configuration in `signoff/` (the CI command) |
 | `make layout` | draws the main DAC array with Magic into `build/layout/main_dac_array.gds` |
-| `make recovery` | the modulator at ff_cold from railed integrators, the four sign combinations of x1 and x2, zero input |
+| `make recovery` | the modulator at ff_cold from railed integrators, the four sign combinations of x1 and x2, zero input (CI reads the recovery in every modulator_dc run) |
 | `make powerup` | the modulator from a 10 us supply ramp, reset released after the bias settles, at ss_cold and ff_cold, zero input and +0.25 FS |
 | `make tolerance` | modulator_dc at tt and ff_cold, +0.25 FS, with reltol 1e-4 instead of 2e-3 |
 | `make mismatch` | the comparator and ota1 offsets over 10 mismatch samples at tt, and modulator_dc at tt and +0.25 FS with two samples |
@@ -263,7 +314,9 @@ ff_hot), so CI guards the mend. Only a last line of `SIGNOFF PASS` is signed off
 | `make quantizer` | comparator offset over ten mismatch samples, quantizer thresholds and summing-node pole |
 | `make noise` | the first integrator's noise run at the four corners |
 | `make model-bin` | builds the real-number model and its testbench with Verilator into `build/model/obj/model_tb` |
-| `make spectrum-test`, `make model-test` | the spectral code's tests on synthetic tones, and the model's and its scripts' tests on inputs with a known answer (both in `make test`) |
+| `make spectrum-test`, `make model-test`, `make measurement-test` | the spectral code's tests on synthetic tones, the model's and its scripts' tests, and the ngspice decks' shared measurements (`benches/measure/`) on decks with a known answer (all three in `make test`) |
+| `make settled` | modulator_dc at ss_cold and +0.25 FS run on for 256 codes past its window, and the window's mean against the settled mean |
+| `make tone-spectrum` | the whole modulator on transistors at ss_cold with a coherent -3 dBFS tone at 5625 Hz for 4096 codes, and the model on the same stimulus (several CPU-hours; outside CI) |
 | `make curves` | the model at tt: SNDR against jitter for the split and the conventional loop, SNDR against level, the -3 dBFS record |
 | `make plots` | `make curves`, a bias start-up run at the four corners, and the datasheet's PNGs (needs matplotlib from PyPI; outside CI) |
 | `make logic-bench` | the logic's self-checking bench and reset test |
