@@ -152,9 +152,18 @@ Dynamic range is the power of a full-scale sine over the in-band noise and disto
 record with a -60 dBFS tone at the same frequency, with 2 ns rms jitter, measured in the same
 way. Peak SNDR is the larger SNDR of tones at -3 and -1 dBFS. Jitter loss is the
 SNDR at -3 dBFS with no jitter less that with 2 ns rms. That stretch row is not met: the
-split loop loses 1.3 to 8.1 dB over the corners and samples of the CI run, because with this
+split loop loses 1.1 to 9.2 dB over the corners and samples of the CI run, because with this
 noise transfer function the main DAC's jitter still sets the floor near -81 dBFS. It is
 printed and gates nothing.
+
+The DC rows come from one transistor run per corner and input (+0.25 and -0.25 FS). Both
+integrators start railed at 1.2 V differential against the input, the recovery is the clocks
+until the code leaves 0 and 28 for good, and the mean is that of the codes registered at
+falling edges 27 to 154 (codes 24 to 151 after reset), read as the time average of the code
+over those 128 whole periods. The model runs the same input from the same railed state, with
+neither jitter nor noise, and averages the same codes. A 128-code mean of a DC input moves by
+up to about 0.3 % FS with the window's start, because the loop's idle pattern does not repeat
+in 128 codes (Records, settled).
 
 Supply current
 --------------
@@ -368,9 +377,11 @@ times the jitter of the conventional one (10.6 ns against 2.4 ns).
 Records
 -------
 
-Every figure quoted above outside the results table comes from one of these runs, made with
-``make plots`` on the tree of commit 4cf247c (2026-12-20), whose circuits, model and benches
-are those of the CI run in the results table, with the main DAC array extracted.
+Every figure quoted above outside the results table comes from one of these runs. The curves,
+bias and logic runs were made with ``make plots`` on the tree of commit 4cf247c (2026-12-20),
+before the DAC units were retimed and before the model took each unit's switching times, so
+the curves are those of the earlier driver and model; they were not run again on this tree.
+The switching, settled and spectrum runs are of 2026-12-21, on the trees named with them.
 
 .. list-table::
    :header-rows: 1
@@ -400,4 +411,18 @@ are those of the CI run in the results table, with the main DAC array extracted.
        (``doc/notes/logic.rst``)
      - first cut
      - DVDD current of the logic 19.0 uA at 1.8 V (typical library) and 20.0 uA at 1.95 V
-       (fast library). With the supply_current row of the results table, about 0.36 mA at tt.
+       (fast library). With the supply_current row of the results table, about 0.37 mA at tt.
+   * - switching
+     - ``signoff sim signoff/adc.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 2`` on this
+       tree and on the tree of commit e7b7e4b (the earlier driver, its unit 0's two times
+       given to every unit)
+     - 2026-12-21
+     - The before-and-after table of the README's DAC switching section: sndr 71.7 to 79.1 dB
+       before and 77.2 to 81.2 dB after, second harmonic -72.9 to -85.0 dBc before and -86.4 to
+       -98.5 dBc after.
+   * - settled
+     - ``make settled`` (``signoff sim signoff/adc.toml modulator_dc_long --corner ss_cold --at
+       dc_fs=0.25 --at extra=256``), then ``scripts/settled_mean.py``
+     - 2026-12-21
+     - The CI window (codes 24 to 151) reads 21.0625 and the 256 codes after it 21.0781
+       (0.056 % FS apart); windows starting between codes 12 and 200 read 21.000 to 21.086.

@@ -90,6 +90,14 @@ and one code in 128 is already 0.028 % FS, so no window start makes the 128-code
 settled mean within 0.02 % FS. The CI window (codes 24 to 151) reads 21.0625, 0.056 % FS from
 the settled mean.
 
+**ota1_offset latched at ss.** The bench's 50 kOhm feedback resistors pulled the pins' common
+mode up with x1, so x1 sat near vdd with the tail out of saturation and the offset read 999 at
+ss_cold and ss_hot (CI runs the row at tt only), and at tt four of ten samples converged only
+through the transient fallback. Differential-only feedback (two 10 uS controlled sources) lets
+Rin and the DAC current set the pins' common mode, and no run needs the fallback now. At the
+default reltol the pins' difference moved by up to 0.11 mV with the solver's starting point, so
+the bench runs at reltol 1e-5.
+
 Integrator amplifiers
 ---------------------
 
@@ -322,6 +330,24 @@ still open, and the budget stays on ``signoff/pending``. The model carries each 
 times, and sndr holds 77.2 dB at that sample.
 
 
+**A shorter retiming delay lets the logic in late.** With the DAC's step at 2.4 ns after the
+edge at ff_cold, the model's recovery after the +2 dBFS burst rings between the rails for 18
+clocks at ff_cold sample 1 (12 with the previous driver's times), two more than the
+model_recovery row allows. Halving the retiming RC (25 kOhm) brought the step to 1.8 ns but let
+the selections reach some latches after the clock at ff_cold, which put 48 and 85 ps of
+direction skew back, so the RC stayed at 50 kOhm and the row stands on ``signoff/pending``.
+
+**A planted fault that ran out of time.** The driver fault reruns the model bench at the four
+corners with both samples, and each run now characterises all 28 units' switching. In the first
+clean-clone run the fault's own signoff run was ended by a signal (exit 143) after about five
+minutes with half its runs done, which counts as an error, not a catch. We take that for a
+time-out, and ``signoff/adc.toml`` sets ``patience = 3``, which multiplies every time-out.
+
+**A pull-up fault too small to see.** The first driver fault drew one latch pull-up 0.6 um long:
+the units then differed by 60 ps at tt and 220 ps at ss_cold, and sndr stayed at 77.8 dB at tt,
+so the row would not have caught it. The planted fault draws it 2 um long, which gives 1.65 ns at
+ss_cold and 54.7 dB there.
+
 Model
 -----
 
@@ -362,3 +388,19 @@ the locked rows. It now names the four corners. Its worst figure is at ff_cold.
 script but writes no file there, so the first DC agreement runs failed, and with them the
 whole modulator_dc run's figures. ``model/model_dc.py`` takes the corner's lines from the run's
 own ``run.sp`` instead.
+
+**Noise drawn for a picosecond step.** The first model with per-direction switching times
+advanced the loop to each of four switching events a clock, a few picoseconds apart. The white
+noise is drawn as a sample of variance proportional to one over the step, so each tiny step
+drew a huge sample that the next long step then integrated, and sndr fell to 51.7 dB. The model
+now switches once at the mean delay and puts each unit's early or late charge on its integrator
+there, so the noise is drawn once a half clock as before.
+
+**An include with two slashes.** ``model/model_dc.py`` run by hand with a folder name that
+ended in a slash wrote ``.include .../tt_dc_fs_0.25//cells.spice``, and ngspice took the rest of
+the line as a comment and found no cells. The post scripts are given folder names without the
+trailing slash.
+
+**A long run stopped at 30 minutes.** signoff ends a bench run after 30 minutes unless the bench
+gives ``minutes``. The first transistor spectrum and the first 412-clock DC run were lost that
+way; ``modulator_tone`` and ``modulator_dc_long`` now give 300 and 120 minutes.

@@ -200,6 +200,14 @@ part stands on ``signoff/pending``.
        transient. The model starts from the same railed state and averages the same codes.
      - ``dc_mean``, ``model_agreement`` and ``railed_recovery`` in one ``modulator_dc`` run per
        corner and input, and the 412-clock run of ``make settled`` at ss_cold (README).
+   * - R10
+     - The replica gate amplifier's loop in bias_gen reads 57.8 to 59.2 deg at 1.98 V and 0 C
+       with high R and C (tt, ff, sf, fs); the locked ff_cold corner pairs ff with low R and C.
+       The replica's rd sits 1.8 to 3.9 mV above vcm.
+     - moderate
+     - Not done in this tree. A compensated replica amplifier was being designed and was not
+       run through CI, so it is left out; the item stands on ``signoff/pending``.
+     - ``replica_pm`` at the four locked corners (61.5 deg worst), and the pending row.
    * - S4
      - The logic's reset state (code 14 with q1 = q2 = 4) was not a state of
        the FIR, so the first code after reset stepped by 2.
@@ -226,3 +234,19 @@ part stands on ``signoff/pending``.
      - minor
      - None needed at 2.56 MHz.
      - Every modulator run's log.
+   * - S8
+     - ota1_offset's operating point converged only through ngspice's transient fallback
+       at tt, and gave a false operating point (999) at ss_cold and ss_hot.
+     - minor
+     - The bench's 50 kOhm feedback resistors became differential-only feedback, so Rin and the
+       DAC current set the pins' common mode, with reltol 1e-5. No run of 10 samples at the four
+       corners needs the fallback (3 sigma 1.42 to 1.44 mV).
+     - ``ota1_offset`` row.
+   * - S9
+     - The decks' own measurements had no test on a signal with a known answer, and the logic's
+       supply current is an OpenSTA estimate.
+     - minor
+     - The measurements moved into ``benches/measure/``, shared by the decks and 57 tests in
+       ``tests/measurements`` (known answers, planted wrong variants, missing and garbled
+       inputs). The logic current stays an estimate on ``signoff/pending``.
+     - ``make measurement-test`` in ``make test``.

@@ -3,8 +3,8 @@
 oursplitloopadc is a second-order continuous-time delta-sigma ADC for the acoustic channel of a
 wearable body-sound monitor, on SKY130 at 1.8 V. It converts a 20 kHz band at 2.56 MS/s
 (oversampling ratio 64) with a full scale of 1.2 V peak-to-peak differential. Clocked by the
-patch's own low-power oscillator with 2 ns rms of jitter, its model gives at least 77.7 dB SNDR
-and 81.9 dB dynamic range at every corner and mismatch sample of CI, against 68 and 78 dB.
+patch's own low-power oscillator with 2 ns rms of jitter, its model gives at least 77.2 dB SNDR
+and 82.9 dB dynamic range at every corner and mismatch sample of CI, against 68 and 78 dB.
 The datasheet is `doc/datasheet.rst`: ports, operating conditions, every result with its run,
 the model and its use, plots, and what changed from the dissertation.
 
@@ -37,7 +37,8 @@ divider), and an audio band.
              │                                  │ therm[6:0], CLK rise
              │                                  ▼
    code = q + 2 q[n-1] + q[n-2]  ◄──  adc_logic (SystemVerilog): ones count, FIR,
-   main_sel[27:0], fast_sel[6:0]      data-weighted averaging, retiming on CLK fall
+   main_sel[27:0], fast_sel[6:0]      data-weighted averaging, registers on CLK fall
+   retimed at each DAC unit by a latch on CLK fall delayed 2.4 to 5.4 ns (dac_clock)
 ```
 
 The loop coefficients are c1 = 0.5 and c2 = 0.55 (summing weights of x1 and x2), k0 = 0.6
@@ -51,25 +52,23 @@ extracted netlist.
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit 4cf247c (`bash .ci/run` with an
-empty HOME, 2026-12-20). `signoff run` ended SIGNOFF PASS on all three configurations:
-`signoff/adc.toml` (33 of 33 rows met, 3 of 3 faults caught), `signoff/main_dac_array.toml` and
-`signoff/crossed.toml`.
+All figures below come from the clean-clone CI run of commit CI_COMMIT (`bash .ci/run` with an
+empty HOME, 2026-12-21). CI_VERDICT
 "Model" means the real-number model with its parameters from the block runs of the same corner
 and mismatch sample. "Schematic" means a block bench on the block's hand-written transistor
 netlist with estimated wire loads. "Transistors, array extracted" means a bench of the
 modulator or of the bias with every analog block as such a netlist, except the main DAC array,
-which is drawn and enters every run as its extracted netlist (capacitance only). The logic runs inside ngspice through d_cosim
-and draws no current there; its share of DVDD is about 19 uA at 1.8 V, an OpenSTA estimate from
-the routed netlist with simulated activity. The datasheet's table (`doc/results_table.rst`) is
-written from the same run by `doc/results_table.py`.
+which is drawn and enters every run as its extracted netlist (capacitance only). The logic runs
+inside ngspice through d_cosim and draws no current there; its share of DVDD is about 19 uA at
+1.8 V, an OpenSTA estimate from the routed netlist with simulated activity. The datasheet's
+table (`doc/results_table.rst`) is written from the same run by `doc/results_table.py`.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| sndr | >= 68 dB | 77.7 dB | ss_hot sample 2 | model | met |
-| dynamic_range | >= 78 dB | 81.9 dB | ss_hot sample 2 | model | met |
-| peak_sndr (stretch) | >= 72 dB | 80.4 dB | ss_hot sample 2 | model | stretch, met |
-| jitter_loss (stretch) | <= 2 dB | 8.06 dB | ff_cold sample 2 | model | stretch, not met |
+| sndr | >= 68 dB | 77.2 dB | ss_cold sample 2 | model | met |
+| dynamic_range | >= 78 dB | 82.9 dB | ss_hot sample 2 | model | met |
+| peak_sndr (stretch) | >= 72 dB | 79.4 dB | ss_cold sample 2 | model | stretch, met |
+| jitter_loss (stretch) | <= 2 dB | 9.22 dB | ff_cold sample 1 | model | stretch, not met |
 | dac_unit_sigma | <= 0.2 % | 0.107 % | tt, mean of 10 samples | extracted array | met |
 | ota1_dm_gain | >= 60 dB | 74.4 dB | ss_hot | schematic | met |
 | ota1_dm_pm | >= 60 deg | 74.7 deg | ff_cold | schematic | met |
@@ -81,10 +80,10 @@ written from the same run by `doc/results_table.py`.
 | ota2_cm_pm | >= 60 deg | 73.6 deg | ff_cold | schematic | met |
 | bias_pm | >= 60 deg | 69.3 deg | ff_cold | transistors, array extracted | met |
 | bias_startup | <= 20 us | 17.8 us | ss_hot | transistors, array extracted | met |
-| dc_mean_tt | <= 2 % FS | 0.028 % FS | tt +0.25 FS | transistors, array extracted | met |
-| dc_mean | <= 2 % FS | 0.252 % FS | ss_cold -0.25 FS | transistors, array extracted | met |
-| supply_current | <= 0.7 mA | 0.344 mA | tt -0.25 FS | transistors, array extracted | met |
-| model_agreement | <= 1 % FS | 0.81 % FS | ss_cold -0.25 FS | model against transistors, array extracted | met |
+| dc_mean_tt | <= 2 % FS | 0.091 % FS | tt +0.25 FS | transistors, array extracted | met |
+| dc_mean | <= 2 % FS | 0.256 % FS | ss_cold -0.25 FS | transistors, array extracted | met |
+| supply_current | <= 0.7 mA | 0.346 mA | tt +0.25 FS | transistors, array extracted | met |
+| model_agreement | <= 1 % FS | 0.215 % FS | ss_cold +0.25 FS | model against transistors, array extracted | met |
 | logic_failures | <= 0 mismatches | 0 mismatches | tt | RTL | met |
 | logic_cycles | >= 10,000 cycles | 20,000 cycles | tt | RTL | met |
 | logic_reset | <= 0 bits | 0 bits | tt | RTL | met |
@@ -100,34 +99,46 @@ The project adds rows of its own.
 |---|---|---|---|---|---|
 | comparator_offset | <= 10 mV | 6.72 mV | tt, sigma of 10 samples | schematic | met |
 | ota1_offset | -6 to 6 mV | 1.43 mV | tt, 3sigma of 10 samples | schematic | met |
-| railed_recovery | <= 32 clocks | 9 clocks | ff_cold, negative rail | transistors, array extracted | met |
-| railed_mean | <= 2 % FS | 0.0477 % FS | ss_hot, positive rail | transistors, array extracted | met |
+| railed_recovery | <= 32 clocks | 13 clocks | ss_cold +0.25 FS | transistors, array extracted | met |
 | replica_pm | >= 60 deg | 61.5 deg | ff_cold | transistors, array extracted | met |
 | driver_pm | >= 60 deg | 65.5 deg | ff_cold | transistors, array extracted | met |
+| fast_dac_kf2 | -5 to 5 % | -3.41 % | ss_cold | transistors, array extracted | met |
+| fast_dac_k0 | -5 to 5 % | -3.54 % | ss_cold | transistors, array extracted | met |
 | int1_noise | <= 15 uV rms | 12.2 uV rms | ss_hot | transistors, array extracted, .noise estimate | met |
-| model_recovery | <= 16 clocks | 15 clocks | ff_cold sample 1 | model | met |
+| model_recovery | <= 16 clocks | 18 clocks | ff_cold sample 1 | model | not met, on `signoff/pending` |
 
 SNDR is measured on a coherent -3 dBFS tone at 1015.625 Hz (13 bins of a 2^15 record) with
-2 ns rms clock jitter, each sample's DAC and comparator mismatch and the first integrator's
-`.noise` density. Dynamic range is the power of a full-scale sine over the in-band noise and
-distortion of a -60 dBFS tone under the same conditions. The jitter_loss stretch row is not
-met: the split loop loses 1.3 to 8.1 dB from 0 to 2 ns, because with the loop's present NTF the
-main DAC's jitter sets the floor near -81 dBFS, as the architecture's study foresaw. It is
-printed and gates nothing. The ota1_offset budget is 0.5 % FS of the dc_mean limit's 2 % FS
-(`doc/notes/ota.rst`). The railed runs start both integrators at 1.2 V differential with zero
-input. Four planted faults were caught: a unit selection off by one in the logic, ota2's Miller
-capacitors at a quarter of their area (ota2_dm_pm), a missing via2 on the array's cascode gate
-strap (LVS), and the fast DAC's second-integrator branch at half its width, which the block
-characterisation carries into the model (sndr 21.6 to 56.8 dB over the eight runs). Block figures that no row holds
-(comparator decision time and kickback, quantizer thresholds, summing-node pole, bias
-currents) are in the block notes of `doc/notes/`.
+2 ns rms clock jitter, each sample's DAC and comparator mismatch, each DAC unit's switching
+times and the first integrator's `.noise` density. Dynamic range is the power of a full-scale
+sine over the in-band noise and distortion of a -60 dBFS tone under the same conditions. The
+jitter_loss stretch row is not met: the split loop loses 1.1 to 9.2 dB from 0 to 2 ns, because
+with the loop's present NTF the main DAC's jitter sets the floor near -81 dBFS, as the
+architecture's study foresaw. It is printed and gates nothing. The ota1_offset budget is
+0.5 % FS of the dc_mean limit's 2 % FS (`doc/notes/ota.rst`).
 
-Two items stay open on `signoff/pending`, and no signoff item rests on them. The ngspice
-decks' own measurements (mean code, loop gain and phase margin, settle time, integrated noise)
-have no committed test on a signal with a known answer, while the spectral code and the model
-scripts have theirs (`tests/spectrum/`, `tests/model/`). The logic's DVDD share is an OpenSTA
-estimate, because an ngspice run of its synthesized netlist of kit cells did not reach its
-first time step in 25 minutes.
+Every modulator_dc run starts both integrators railed at 1.2 V differential against its input,
+so it gives the recovery (railed_recovery) and then the mean of codes 24 to 151 after reset
+(dc_mean, supply_current and, through its post script, model_agreement). The model starts from
+the same railed state and averages the same codes. The separate railed runs of earlier trees
+are gone from CI; `make recovery` keeps the four sign combinations at zero input.
+
+Five planted faults are in the configuration: a unit selection off by one in the logic
+(logic_failures), ota2's Miller capacitors at a quarter of their area (ota2_dm_pm), a missing
+via2 on the array's cascode gate strap (LVS), the fast DAC's second-integrator branch at half
+its width (fast_dac_kf2, -51.7 % at ss_cold), and one pull-up of the DAC unit driver's latch
+drawn 2 um long, which the characterisation carries into the model (sndr). FAULT_SENTENCE
+Block figures that no row holds (comparator decision time and kickback, quantizer thresholds,
+summing-node pole, bias currents) are in the block notes of `doc/notes/`.
+
+Five items stand on `signoff/pending`. model_recovery reads 18 clocks at ff_cold sample 1
+against 16: after the +2 dBFS burst the model rings between the rails for 18 clocks with the
+retimed driver's switching times (12 with the previous driver's), while the transistors
+recover within 13 clocks from railed integrators at every corner. The switching's second
+harmonic meets its -90 dBc budget at seven of the eight model runs (below). No transistor
+spectrum is recorded yet: both runs of `make tone-spectrum` (the present and the previous
+driver) were still running when this tree was closed (below). The replica loop's phase margin at
+the cold high-RC crossings (57.8 to 59.2 deg, review R10) is not mended in this tree. The
+logic's DVDD share is an OpenSTA estimate. No locked row rests on any of them.
 
 ## Model
 
@@ -210,6 +221,18 @@ The transistor runs below use the make targets named with them on the tree of co
 since been shortened and the bias_driver_loop bench added), with the main DAC array extracted
 and everything else as schematic. The power-up runs used the
 `signoff sim` command of `make powerup` with their own output folder.
+
+Transistor spectrum (`make tone-spectrum`): the whole modulator on transistors at ss_cold, the
+corner with the largest switching difference, with a coherent -3 dBFS tone at 5625 Hz (9 cycles
+in 4096 codes, so that the second and third harmonics at 11.25 and 16.875 kHz fall in the band)
+after 64 settling codes, and the model on the same stimulus with neither jitter nor noise
+(`model/tone_compare.py`, which prints SNDR, HD2, HD3 and the in-band noise of both). No record
+is finished. The first attempt, on the previous driver, was ended by signoff's 30-minute bench
+time-out, which the bench now sets to 300 minutes. The run on the present driver ran at about
+4 to 5 s a clock on a loaded machine, near 5 CPU-hours for the 4164 clocks, and was stopped
+after about 50 CPU-minutes; a second run of the previous driver, from a copy of the tree of
+commit e7b7e4b, was still running when this tree was closed. The item stays on
+`signoff/pending`.
 
 Settled DC window (`make settled`, 2026-12-21, this tree): modulator_dc at ss_cold and +0.25 FS
 run on for 412 clocks from integrators railed against the input. The CI window (codes 24 to
@@ -359,14 +382,14 @@ instead of 150 us: runs of both lengths at the four corners gave settling times 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells, one hand-written SPICE subcircuit a file (the two DAC cells are written by `scripts/gen_dac_cells.py`) |
+| `cells/` | leaf cells, one hand-written SPICE subcircuit a file (the two DAC cells are written by `scripts/gen_dac_cells.py`), among them the DAC unit driver and its retiming clock |
 | `circuits/` | parents: integrators, summing node, quantizer, modulator top |
-| `benches/` | ngspice decks, one a bench, and the crossed-corner configuration |
+| `benches/` | ngspice decks, one a bench, their shared measurements (`benches/measure/`) and the crossed-corner configuration |
 | `layout/` | the Magic script that draws the main DAC array, and the script of its PNG |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
-| `model/` | the real-number model and its testbench, the block characterisation, the model bench, the DC agreement post script, the spectral code and the datasheet curves |
+| `model/` | the real-number model and its testbench, the block characterisation, the model bench, the DC agreement and tone-spectrum post scripts, the spectral code and the datasheet curves |
 | `flow/` | the logic's OpenROAD flow set-up |
-| `scripts/` | the logic and flow bench commands, the DAC cell generator, the crossed-corner table |
+| `scripts/` | the logic and flow bench commands, the DAC cell generator, the crossed-corner table, the settled-mean reader |
 | `signoff/` | configurations, locked limits and the pending list |
-| `tests/` | logic benches, planted faults (`tests/faults/`), the d_cosim smoke deck and the model's design-value parameters (`tests/cases/`), tests of the spectral code (`tests/spectrum/`) and of the model (`tests/model/`) |
+| `tests/` | logic benches, planted faults (`tests/faults/`), the d_cosim smoke deck and the model's design-value parameters (`tests/cases/`), tests of the spectral code (`tests/spectrum/`), of the model (`tests/model/`) and of the decks' measurements and the settled-mean reader (`tests/measurements/`) |
 | `doc/` | the datasheet with its plots and results table, design notes, design review, block notes, the layout PNG |
