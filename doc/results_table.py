@@ -20,6 +20,7 @@ SOURCES = {
     "bias_driver_loop": "transistors, array extracted",
     "int1_noise": "transistors, array extracted, .noise estimate",
     "dac_mismatch": "extracted array",
+    "dac_ratio": "transistors, array extracted",
     "ota1_loop": "schematic",
     "ota2_loop": "schematic",
     "ota1_offset": "schematic",
