@@ -326,7 +326,7 @@ ff_hot), so CI guards the mend. Only a last line of `SIGNOFF PASS` is signed off
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, the model and the array layout, then runs the whole modulator at the typical corner at +0.25 FS from railed integrators and prints its codes (MAKE_WALL_TIME) |
+| `make` | builds the logic for d_cosim, the model and the array layout, then runs the whole modulator at the typical corner at +0.25 FS from railed integrators and prints its codes; 28 minutes of wall time and 15 CPU-minutes in a fresh clone on 2026-12-21, with other simulations sharing the machine |
 | `make test` | builds everything (logic, layout, generated cells), then `signoff run` on every configuration in `signoff/` (the CI command) |
 | `make layout` | draws the main DAC array with Magic into `build/layout/main_dac_array.gds` |
 | `make recovery` | the modulator at ff_cold from railed integrators, the four sign combinations of x1 and x2, zero input (CI reads the recovery in every modulator_dc run) |
