@@ -52,8 +52,12 @@ extracted netlist.
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit CI_COMMIT (`bash .ci/run` with an
-empty HOME, 2026-12-21). CI_VERDICT
+All figures below come from the clean-clone CI run of commit 97b10cc (`bash .ci/run` with an
+empty HOME, 2026-12-21), which exited 0. `signoff run` ended SIGNOFF OPEN on
+`signoff/adc.toml` (33 of 34 rows met, model_recovery on `signoff/pending`; 4 of 4 faults
+caught) and SIGNOFF PASS on `signoff/main_dac_array.toml` (DRC, LVS, extraction, its fault) and
+`signoff/crossed.toml`. The later commits change documents, the pending list's wording and
+tools that CI does not run.
 "Model" means the real-number model with its parameters from the block runs of the same corner
 and mismatch sample. "Schematic" means a block bench on the block's hand-written transistor
 netlist with estimated wire loads. "Transistors, array extracted" means a bench of the
@@ -126,7 +130,7 @@ Five planted faults are in the configuration: a unit selection off by one in the
 (logic_failures), ota2's Miller capacitors at a quarter of their area (ota2_dm_pm), a missing
 via2 on the array's cascode gate strap (LVS), the fast DAC's second-integrator branch at half
 its width (fast_dac_kf2, -51.7 % at ss_cold), and one pull-up of the DAC unit driver's latch
-drawn 2 um long, which the characterisation carries into the model (sndr). FAULT_SENTENCE
+drawn 2 um long, which the characterisation carries into the model (sndr 54.7 to 56.1 dB at ss_cold and ss_hot, 68.6 dB at tt sample 2). All five were caught in the CI run.
 Block figures that no row holds (comparator decision time and kickback, quantizer thresholds,
 summing-node pole, bias currents) are in the block notes of `doc/notes/`.
 
@@ -351,32 +355,31 @@ Yosys, OpenROAD with its flow scripts, Magic, Netgen and the SKY130 kit in `$PDK
 
 ## CI time by bench
 
-From the last clean-clone CI run, of commit 4cf247c, on 8 cores with nothing else running,
-where `signoff run` used 8 jobs. `make test` took 17.5 minutes of wall time and 105.3
-CPU-minutes (user plus system time of `.ci/run`, as `time` reported it). Each ngspice run is
-single-threaded and had a core of its own, so the run time of each run, taken from its
-folder's file times, stands for its CPU time. Identical runs have varied by about 8 %.
+From the clean-clone CI run of commit 97b10cc, on 8 cores that two other simulations and two
+block searches shared for the whole run, where `signoff run` used 8 jobs. `make test` took
+55.5 minutes of wall time and 199.5 CPU-minutes (user plus system time of `.ci/run`, as
+`/usr/bin/time` reported it). The aim of at most 75 CPU-minutes on an idle machine is not met
+and was not measured on an idle machine. The run times below come from the run folders' file
+times, so on the shared machine they are wall times, longer than the CPU times.
 
-| Bench | Runs | Longest run | CPU-minutes |
+| Bench | Runs | Longest run | Minutes of run time |
 |---|---|---|---|
-| modulator_railed | 8 (4 corners x 2 rails) | 6.0 min | 44.9 |
-| modulator_dc, with the model agreement post script | 8 (4 corners x 2 inputs) | 4.9 min | 37.5 |
-| model | 8 (4 corners x 2 samples) | 0.5 min | 3.5 |
-| fault fast_dac_branch_half_width (model bench again) | 8 | 0.6 min | 4.2 |
-| flow | 1 | 3.9 min | 3.9 |
-| bias_startup | 4 | 0.7 min | 2.6 |
-| int1_noise | 4 | 0.7 min | 2.2 |
-| comparator | 10 samples at tt | 0.2 min | 1.8 |
-| bias_loop | 4 | 0.3 min | 1.1 |
-| bias_driver_loop | 4 | 0.4 min | 1.0 |
-| dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, logic, the other two faults | 51 | under 0.1 min | 1.2 |
-| builds (logic, model), spectral and model tests, layout, DRC, LVS, extraction | | | 1.4 |
-| total | | | 105.3 |
+| modulator_dc from railed integrators, with the model agreement post script | 8 (4 corners x 2 inputs) | 27.0 min | 201.1 |
+| model | 8 (4 corners x 2 samples) | 4.4 min | 26.1 |
+| bias_startup | 4 | 4.8 min | 17.3 |
+| int1_noise | 4 | 4.1 min | 15.2 |
+| flow | 1 | 12.2 min | 12.2 |
+| fault dac_driver_pullup_long (model bench again, 8 runs) | 1 | 11.4 min | 11.4 |
+| bias_driver_loop | 4 | 2.7 min | 9.1 |
+| comparator | 10 samples at tt | 0.9 min | 8.3 |
+| bias_loop | 4 | 2.2 min | 7.8 |
+| dac_ratio, dac_mismatch (both configurations), ota1_offset, ota1_loop, ota2_loop, crossed rows, logic, the other four faults | 75 | under 0.5 min | 6.2 |
 
-The total leaves about 15 CPU-minutes under the 120 that let CI end within an hour on two
-cores. The two whole-modulator benches take four fifths of it. bias_startup now ends at 70 us
-instead of 150 us: runs of both lengths at the four corners gave settling times within
-0.03 us of each other, and the change paid for the model bench.
+The whole-modulator runs are the largest item, as before: they now take about 1.3 times the time
+points of the earlier driver for the same clocks (2398 against 1880 over 31 clocks at tt), and
+each averages 128 codes after 24 codes of recovery and settling. The eight separate railed runs
+are gone, and the fast DAC fault now aims at a short bench. What remains to cut the total to
+75 CPU-minutes is a cheaper whole-modulator run, which is open.
 
 ## Layout of the repository
 
